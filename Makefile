@@ -22,7 +22,7 @@ setup:
 
 # WHOLE MODULATOR AT TYPICAL
 typical: setup
-	signoff sim signoff/elkwave.toml loop --corner tt
+	signoff sim signoff/elkwave.toml loop --corner tt --samples 0
 
 # SIGN-OFF OF EVERY CONFIGURATION
 test: setup

@@ -1,5 +1,10 @@
 Clock generator: phase gap, early lead, edges, reset release, DAC select glitches and power
 
+* SOLVER
+* gear and a tight reltol, with which this deck was validated; under trap the kit's MOS can
+* stop with 'timestep too small' in short decks like this one
+.option method=gear reltol=1e-4
+
 .param period=31.25n
 .param tclk=5n
 .param trst=60n

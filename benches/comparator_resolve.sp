@@ -1,5 +1,10 @@
 Comparator resolve time, delay, supply current and kickback
 
+* SOLVER
+* gear and a tight reltol, with which this deck was validated; under trap the kit's MOS can
+* stop with 'timestep too small' in short decks like this one
+.option method=gear reltol=1e-4
+
 .param period=31.25n
 .param t0=2n
 .param res=1k

@@ -1,5 +1,10 @@
 device sweep: threshold, gm/Id and switch resistance against length
 
+* SOLVER
+* gear and a tight reltol, with which this deck was validated; under trap the kit's MOS can
+* stop with 'timestep too small' in short decks like this one
+.option method=gear reltol=1e-4
+
 * THRESHOLD AND GM/ID
 * W/L = 10 for every length; threshold at 1 uA (100 nA a square, Vds 50 mV),
 * gm/Id at 10 uA (1 uA a square, Vds 0.6 V)

@@ -1,5 +1,10 @@
 int1 settling: 0.33 V differential output step in the first phase 2 after ten cycles of reset
 
+* SOLVER
+* gear and a tight reltol, with which this deck was validated; under trap the kit's MOS can
+* stop with 'timestep too small' in short decks like this one
+.option method=gear reltol=1e-4
+
 .param period=31.25n
 .param tp1=1n
 .param tp2=16.2n

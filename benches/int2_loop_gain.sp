@@ -1,5 +1,10 @@
 Integrator 2 loop gain in its integrating and hold phases, differential and common mode
 
+* SOLVER
+* gear and a tight reltol, with which this deck was validated; under trap the kit's MOS can
+* stop with 'timestep too small' in short decks like this one
+.option method=gear reltol=1e-4
+
 .param rdc=1g
 
 vsup vdd 0 {vdd}

@@ -6,6 +6,12 @@ elkwave loop: ones density and supply power for a 0.25 V differential DC input, 
 .param tclk=5n
 .param vin=0.25
 
+* SOLVER
+* Every node needs a DC path, or the operating point fails at ss_cold (only capacitors and off
+* switches touch the virtual grounds and the CMFB islands). The clock edges are breakpoints, so
+* the 0.5 ns step bound costs nothing at the switching instants.
+.option rshunt=1e12
+
 * SUPPLY
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -39,7 +45,7 @@ xdut vdd vss clk rst inp inn refp refn ibias dout elkwave
 * decimator flip-flop input and 30 fF of wire
 cdout dout 0 32f
 
-.tran 20p 8.6u
+.tran 0.5n 8.6u
 .csparam vsup={vdd}
 .csparam period={period}
 .csparam tclk={tclk}
@@ -49,14 +55,11 @@ set num_threads=1
 save v(dout) v(xdut.rsts) vdd#branch v(xdut.xint1.gp) v(xdut.xint1.gn)
 run
 
-* reset release and the first decision
+* RESET RELEASE AND FIRST DECISION
 let half = vsup/2
 meas tran trel when v(xdut.rsts)=$&half fall=1
 let first = tclk + 0.25n + period*ceil((trel - tclk - 0.25n)/period)
 let last = first + 256*period
-if last > 8.59u
-  echo error: the 256 cycles end after the transient
-end
 meas tran ivdd avg i(vdd) from=$&first to=$&last
 
 * int1's input common mode at the first decision after reset
@@ -64,36 +67,69 @@ meas tran gp_first find v(xdut.xint1.gp) at=$&first
 meas tran gn_first find v(xdut.xint1.gn) at=$&first
 let int1_input_cm_mv = (gp_first + gn_first)/2*1e3
 
-* ones of 256 decisions, each read 20 ns after its clk edge
-linearize v(dout)
-let h = 20p
-let d = v(dout) gt half
-let k = 0
+* and its range over the 256 cycles, switching spikes included
+let int1_cm = (v(xdut.xint1.gp) + v(xdut.xint1.gn))/2
+meas tran int1_cm_low min int1_cm from=$&first to=$&last
+meas tran int1_cm_high max int1_cm from=$&first to=$&last
+let int1_input_cm_min_mv = int1_cm_low*1e3
+let int1_input_cm_max_mv = int1_cm_high*1e3
+
+* DECISIONS AND DOUT EDGES
+* Each decision is read 20 ns after its clk edge. Where it differs from the one before, dout
+* crossed mid-rail between the two reads, and that crossing is timed against the clk edge. An
+* edge before the clk edge reads negative. The level before the first decision is read too,
+* not taken from the reset preset, so a latch that leaves reset in the wrong state is timed.
+let t_before = first + 20n - period
+meas tran dout_before find v(dout) at=$&t_before
+let previous = dout_before gt half
 let ones = 0
+let edges = 0
+let latest = -1
+let earliest = 1
+let k = 0
 while k < 256
-  let idx = floor((first + k*period + 20n)/h + 0.5)
-  let ones = ones + d[idx]
+  let t_edge = first + k*period
+  let t_read = t_edge + 20n
+  meas tran dout_k find v(dout) at=$&t_read
+  let bit = dout_k gt half
+  let ones = ones + bit
+  if bit ne previous
+    let t_from = t_read - period
+    meas tran t_cross when v(dout)=$&half cross=1 from=$&t_from to=$&t_read
+    let delay = t_cross - t_edge
+    if delay > latest
+      let latest = delay
+    end
+    if delay < earliest
+      let earliest = delay
+    end
+    let edges = edges + 1
+  end
+  let previous = bit
   let k = k + 1
 end
 
-* dout edges against the rising edge of clk
-let window = (time gt first) * (time lt last)
-let edge = (deriv(d) ne 0) * window
-let phase = time - first - period*floor((time - first)/period)
-let latest = vecmax(edge*phase)
-let earliest = vecmin(edge*phase + (1 - edge)*period)
-
+* FIGURES
 let ones_density = ones/256
 let power_mw = -ivdd*vsup*1e3
 let dout_delay_ns = latest*1e9
 let dout_hold_ns = earliest*1e9
 let release_ns = trel*1e9
-echo ones = $&ones
-echo ones_density = $&ones_density
-echo power_mw = $&power_mw
-echo dout_delay_ns = $&dout_delay_ns
-echo dout_hold_ns = $&dout_hold_ns
+* a count that runs past the transient prints no density and no power, so its rows fail
+if last < 8.59u
+  echo ones = $&ones
+  echo ones_density = $&ones_density
+  echo power_mw = $&power_mw
+end
+echo dout_edges = $&edges
+* with no edge there is no timing figure, and the missing figure fails its rows
+if edges > 0
+  echo dout_delay_ns = $&dout_delay_ns
+  echo dout_hold_ns = $&dout_hold_ns
+end
 echo release_ns = $&release_ns
 echo int1_input_cm_mv = $&int1_input_cm_mv
+echo int1_input_cm_min_mv = $&int1_input_cm_min_mv
+echo int1_input_cm_max_mv = $&int1_input_cm_max_mv
 .endc
 .end

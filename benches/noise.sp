@@ -1,5 +1,10 @@
 elkwave input noise, 0 to 500 kHz: sampling and integrating networks of int1 and int2's sampling network
 
+* SOLVER
+* gear and a tight reltol, with which this deck was validated; under trap the kit's MOS can
+* stop with 'timestep too small' in short decks like this one
+.option method=gear reltol=1e-4
+
 .include cells/int1.spice
 
 * SUPPLY AND BIAS

@@ -8,6 +8,10 @@ elkwave startup: supply ramp with the clock running, settling of the biases and 
 .param trel=1.2u
 .param vin=0.25
 
+* SOLVER
+* rshunt gives every capacitor-only node a DC path. The clock and ramp corners are breakpoints.
+.option rshunt=1e12
+
 * SUPPLY RAMP
 * 0.1 to 1.1 us, then steady
 vdd vdd 0 pwl(0 0 0.1u 0 {0.1u+tramp} {vdd})
@@ -33,13 +37,15 @@ rrefp refps refp 50
 rrefn refns refn 50
 
 * BIAS
-iibias vdd ibias 10u
+* The bias source ramps with the supply, as an off-chip reference on it would, so ibias is never
+* forced above the rail while the IP is unpowered.
+iibias vdd ibias pwl(0 0 0.1u 0 {0.1u+tramp} 10u)
 ribias vdd ibias 1meg
 
 xdut vdd vss clk rst inp inn refp refn ibias dout elkwave
 cdout dout 0 32f
 
-.tran 100p 5u
+.tran 0.5n 5u
 .csparam period={period}
 .csparam tclk={tclk}
 .csparam tramp={tramp}

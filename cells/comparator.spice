@@ -2,7 +2,8 @@
 
 * STRONGARM LATCH
 * The input pair is 0.5 um long because short devices have no overdrive left at vcmo (0.54 V) at ss_cold.
-xtail tail p1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xtail tail p1 tailen vss sg13_lv_nmos w=2u l=0.13u ng=2
+xten tailen en vss vss sg13_lv_nmos w=4u l=0.13u ng=2     ; wide, so it costs little speed
 xinp dp x2p tail vss sg13_lv_nmos w=4u l=0.5u ng=2    ; input pair, offset and vth at ss_cold
 xinn dn x2n tail vss sg13_lv_nmos w=4u l=0.5u ng=2
 xlnp outa outb dp vss sg13_lv_nmos w=1u l=0.13u
@@ -13,6 +14,21 @@ xrsa outa p1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u     ; precharge while p1 is low
 xrsb outb p1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xrsp dp p1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xrsn dn p1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* EVALUATION ENABLE
+* rsts is released shortly after the falling clk edge, while p1 is still high. The enable follows
+* reset only while p1 is low, so the latch never fires during reset and never leaves it holding
+* a decision that reset made from the offset.
+xrin rstn rsts vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrip rstn rsts vdd vdd sg13_lv_pmos w=1u l=0.13u
+xetn rstn p1b enl vss sg13_lv_nmos w=0.5u l=0.13u
+xetp rstn p1 enl vdd sg13_lv_pmos w=1u l=0.13u
+xeib enb enl vss vss sg13_lv_nmos w=0.5u l=0.13u
+xeip enb enl vdd vdd sg13_lv_pmos w=1u l=0.13u
+xeon en enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xeop en enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xekn en p1 enl vss sg13_lv_nmos w=0.5u l=0.13u
+xekp en p1b enl vdd sg13_lv_pmos w=1u l=0.13u
 
 * LATCH OUTPUT INVERTERS
 * Both latch nodes see the same inverter, so the state of the R-S latch adds no offset.

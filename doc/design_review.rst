@@ -72,3 +72,63 @@ These are the faults found in the Elkwave plan before any circuit was simulated,
      - risks the decimator's hold rows
      - The decimator's SDC gives din a maximum input delay of 15 ns and a minimum of 1 ns less the clock skew between the blocks. The loop bench checks dout's hold at ff_cold.
      - Done in part: ``benches/loop.sp`` prints the earliest dout edge after clk (project row dout_hold, ff_cold). The SDC rule is pending with the decimator's flow.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed by reading every cell and bench and by running the landed netlists: the loop deck at all four corners with only its step, tolerances and count changed, a slice of the loop under five solver settings, single-device ``.noise`` runs and ``.noise`` of ``int1_ota`` alone. R21 is our own, found by the loop bench at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 25 26
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The loop deck ran past signoff's 30 minutes at tt. ``method=gear reltol=1e-4`` was set for every bench and ``.tran 20p`` held the step to 20 ps, so 8.6 us needed at least 430,000 points. With the defaults and a 0.5 ns bound the same netlist ran in 414 to 442 s at every corner.
+     - blocks every loop row
+     - The solver options moved from the configuration into the short decks that were validated with them. The loop and startup decks use the defaults with a 0.5 ns step bound, because the clock edges are breakpoints, and their ``minutes`` are set from their CPU time.
+     - Done: loop and startup at every corner in CI. CPU times in ``doc/design-notes.md``.
+   * - R14
+     - The loop deck's count never ran. After ``linearize`` the transient plot's vectors are out of scope, so every later ``let`` failed and the deck would have printed nothing.
+     - blocks function_typical
+     - Each decision is read with ``meas ... find ... at=`` 20 ns after its clk edge, and each dout edge is timed with ``meas ... when`` between two reads.
+     - Done: function_typical in CI. The count was checked once against dout read from the saved waveform (``doc/design-notes.md``).
+   * - R15
+     - With the default tolerances the loop's operating point fails at ss_cold with every node NaN, because the virtual grounds and CMFB islands touch only capacitors and off switches.
+     - blocks the ss_cold rows
+     - ``.option rshunt=1e12`` in the loop and startup decks gives every node a DC path.
+     - Done: loop and startup at ss_cold in CI. A tt run without the shunt gave the same count, power within 0.4 % and the same earliest dout edge (``doc/design-notes.md``).
+   * - R16
+     - The noise deck refers a noise current at the virtual ground (most likely the gate current's) as i/(2 pi f Cs1), where the sampled loop sees i T/Cs1, so it reads 242 uV where the true total is near 70 uV.
+     - blocks input_noise
+     - OTA1's voltage noise measured with its inputs held at AC, currents referred separately, then OTA1 sized for about 25 uV of flicker.
+     - Pending: the OTA1 redesign and the complete noise deck.
+   * - R17
+     - The noise and int1 loop-gain decks rebuild int1's switches and capacitors by copy, so they keep the old sizes when the cell changes.
+     - risks every int1 row
+     - Benches instantiate the cell's own subcircuits.
+     - Pending: the OTA1 redesign, which splits int1 into subcircuits the benches can use.
+   * - R18
+     - At ss_hot the NMOS cascodes of OTA1 have 0.114 V across them and are in triode, so the DC gain falls to 33 dB.
+     - blocks int1_dc_gain
+     - Cascode biases that track the devices they bias, and a headroom table before resizing.
+     - Pending: the loop-gain benches' headroom table and the OTA1 redesign.
+   * - R19
+     - OTA1's input common mode at the first decision after reset is 70 to 160 mV below vcmi at every corner, most likely from the charge of the large virtual-ground switches.
+     - risks the input pair's range at the crossings
+     - Bound it over the whole run and set the vcmi replica and the pair's range with it.
+     - In part: ``benches/loop.sp`` prints the range over the 256 cycles at every corner. The replica is pending with the OTA1 redesign.
+   * - R20
+     - OTA1 draws 515 uA against 400 uA and the clock generator 245 uA against 100 uA, so the loop takes 1.06 mW at tt and 1.33 mW at ff_cold of the 1.5 mW row.
+     - risks power
+     - Gain and noise are bought with sizes and bias points, not current, and the phase lines' loads are reviewed.
+     - Done in part: the power row at tt in CI and the power at every corner in ``doc/design-notes.md``. The budget row stays pending.
+   * - R21
+     - rsts is released 0.3 to 0.65 ns after the falling clk edge, while p1 is still high. The StrongARM evaluated through reset, so at release it could hold a decision made from its own offset, which the R-S latch then took. The loop at ss_cold read dout high before the first decision in two of six runs, so the first DAC after reset depended on the offset.
+     - breaks the defined initial state (R6, R8)
+     - An enable latch in the comparator follows reset only while p1 is low, and a second tail device keeps the StrongARM off until the first p1 after release.
+     - Done: ``benches/loop.sp`` reads dout before the first decision and times that edge if it moves, at every corner. The ss_cold run read it low.

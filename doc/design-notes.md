@@ -131,7 +131,7 @@ Runs: `signoff sim signoff/elkwave.toml int1_settle` and `int1_loop_gain` at eac
 
 ### Failure: CMFB island and inputs undefined at start-up
 
-In the first cut the CMFB island had no DC path, so the operating point parked it near 0 V, the OTA inputs floated to 0.7 V and the tail was cut off. Tying the island to vbn and the outputs to vcmo in reset failed as well, because the OTA's current imbalance pulled the vcmo divider down to 0.18 V. Reset now ties the inputs to vcmi while the CMFB keeps running, the refresh capacitor is one unit so the island converges within about ten cycles, and the benches hold reset for ten cycles.
+In the first cut the CMFB island had no DC path, so the operating point parked it near 0 V, the OTA inputs floated to 0.7 V and the tail was cut off. Tying the island to vbn and the outputs to vcmo in reset failed as well, because the OTA's current imbalance pulled the vcmo divider down to 0.18 V. Reset now ties the inputs to vcmi while the CMFB keeps running, the refresh capacitor is one unit so the island converges within about ten cycles, and the settle bench holds reset for ten cycles. The loop bench releases it after about six and a half.
 
 ### Failure: DC gain
 
@@ -157,7 +157,7 @@ The first bench held a clocked copy of the whole cell, whose virtual grounds and
 
 ### Failure: ss_cold operating point
 
-At ss_cold gmin and source stepping fail in the AC setups, and ngspice falls back to an unsettled transient operating point (tail across 52 mV). Figures from that point would be false, so the bench is being made to print none when its operating point is not valid.
+At ss_cold gmin and source stepping fail in the AC setups, and ngspice falls back to an unsettled transient operating point (tail across 52 mV). Figures from that point would be false, so the bench prints none when its operating point is not valid, and the rows stand in the pending list.
 
 ### Failure: OTA2 gain
 
@@ -165,19 +165,83 @@ The first cut with 0.5 um cascodes gave 40.6 dB at tt, more cascode headroom 43.
 
 ## Comparator
 
+The StrongARM fires on the rising edge of p1 through a tail stack of two devices, the clocked tail and an enable device. The enable is a latch that follows reset only while p1 is low, so the comparator never evaluates during reset.
+
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Resolve time for 1 mV, p1 to y (ns) | 0.66 | 1.14 | 1.39 | 0.42 |
-| p1 to dout (ns) | 0.69 | 1.18 | 1.43 | 0.44 |
-| Kickback on x2 (mV) | 4.0 | 2.9 | 2.6 | 4.8 |
-| Supply current (uA) | 4.07 | 3.51 | 3.31 | 4.68 |
+| Resolve time for 1 mV, p1 to y (ns) | 0.687 | 1.175 | 1.429 | 0.440 |
+| p1 to dout (ns) | 0.711 | 1.212 | 1.464 | 0.455 |
+| Kickback on x2 (mV) | 4.0 | 2.9 | 2.6 | 4.9 |
+| Supply current (uA) | 4.06 | 3.51 | 3.32 | 4.67 |
 
-Runs: `signoff sim signoff/elkwave.toml comparator_resolve --corner CORNER`, schematic. No decision was wrong at any corner.
+Runs: `signoff sim signoff/elkwave.toml comparator_resolve --corner CORNER`, schematic, with the enable in place. No decision was wrong at any corner. The enable device costs 0.03 ns of resolve time at tt and 0.04 ns at ss_cold.
 
-## Loop run time
+### Failure: a decision taken during reset survived it
 
-`signoff sim signoff/elkwave.toml loop --corner tt --samples 0 -j 1` did not finish: signoff stopped ngspice after its 30-minute limit, with the whole modulator on schematics, 20 ps steps and 8.6 us of transient. A copy of the same deck with 100 ps steps had run 23 minutes at tt without finishing when this note was written. The loop's CPU time at ss_cold has not been measured, so the bench's `minutes` is left at signoff's default. The 15-minute aim of the review (R11) is therefore missed by more than a factor of two, and every loop row stands in the pending list. The operating point converged only by source stepping, so a `.nodeset` of the clock-low state, a shorter reset, a coarser step with breakpoints at the phase edges, and fewer saved vectors are the next steps.
+rsts is released 0.3 to 0.65 ns after the falling clk edge, while p1 is still high. In the first cut the StrongARM kept evaluating through reset, so at release it could still hold a decision made from x2 = 0, that is from its own offset. When that decision was a one, the R-S latch took it the moment rsts fell, dout rose before the first real decision, and the y latch in the clock generator passed it to the first phase-2 DAC. The loop bench at ss_cold caught it in two of six runs (the nominal and one mismatch sample), where the bench read dout high before the first decision. The first DAC after reset therefore depended on the comparator's offset, which breaks the defined initial state that the model needs. The fix is the enable latch above. It takes NOT rsts only while p1 is low, so the tail stays off through reset and through the rest of the p1 pulse in which reset ends. The ss_cold loop run then read dout low before the first decision.
 
-### Failure: startup deck too slow
+## Whole loop
 
-The startup deck (5 us with the whole modulator) had run for 17 minutes at tt without finishing, so its row has no figure yet.
+The whole modulator on schematics, 0.25 V differential DC input, 256 cycles from reset. dout is read 20 ns after each rising clk edge, and each dout edge is timed against that clk edge.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Ones of 256 | | 192 | 191 | 192 | 192 |
+| Ones density | 0.73 to 0.77 | 0.750 | 0.746 | 0.750 | 0.750 |
+| Supply power (mW) | at most 1.5 at tt | 1.063 | 0.834 | 0.754 | 1.325 |
+| Latest dout edge after clk (ns) | at most 10 | 2.117 | 3.315 | 3.590 | 1.402 |
+| Earliest dout edge after clk (ns) | at least 1 | 1.881 | 2.903 | 2.956 | 1.277 |
+| OTA1 input common mode at the first decision (mV) | | 292.6 | 235.9 | 234.6 | 340.5 |
+| OTA1 input common mode over the run, spikes included (mV) | | 222 to 468 | 173 to 454 | 147 to 416 | 256 to 498 |
+| CPU time on one thread (s) | | about 500 | 510 | 575 | 544 |
+
+Runs: `signoff sim signoff/elkwave.toml loop --corner CORNER --samples 0` for ss_hot, ss_cold and ff_cold, and `signoff sim signoff/elkwave.toml loop --corner tt` for tt and its five mismatch samples, schematic, each ngspice run on one thread with four to seven runs sharing the machine. The tt CPU time is the average of its six runs, which ran side by side. The five mismatch samples at tt gave 192 or 193 ones (0.750 to 0.754), 0.99 to 1.07 mW, and dout edges from 1.85 to 2.11 ns after clk.
+
+The loop bench's `minutes` is 20, about twice its slowest run (ss_cold). The hold figure binds at ff_cold, 0.28 ns over the row. OTA1's input common mode sits 65 to 160 mV under vcmi (vcmi levels under Bias generator) at the first decision, and its range over the run reaches 147 mV at ss_cold, which the OTA1 redesign has to take into account.
+
+We checked the count once against the waveform. The tt run without the shunt (below), with the first comparator, also wrote dout out at every time point, and a short Tcl script outside the project read it at the same 256 instants with linear interpolation. It counted 191 ones, as the bench printed for that run.
+
+### Failure: the loop deck ran out of time
+
+The first deck stepped at 20 ps under `method=gear reltol=1e-4`, which the configuration set for every bench, and signoff stopped it after 30 minutes at tt. The first `.tran` argument caps the step, so 8.6 us took at least 430,000 points, and gear with a tight reltol multiplied the cost of each. The clock edges are breakpoints, so the step bound adds nothing where the circuit switches. The deck now runs with ngspice's defaults (trap, reltol 1e-3) and a 0.5 ns bound, and the solver options live in the short decks that were validated with them. The same change brought the startup deck from over 17 minutes to under 5.
+
+### Failure: the count never ran
+
+The first deck counted decisions after `linearize`, which makes a new plot in which the vectors made by `let` in the transient plot are out of scope, so every later `let` failed. Each decision is now read with `meas ... find ... at=` on the transient plot itself.
+
+### Failure: operating point at ss_cold
+
+With the default tolerances the loop's operating point failed at ss_cold with every node NaN, because the virtual grounds and the CMFB islands touch only capacitors and off switches. The loop and startup decks set `.option rshunt=1e12`, which gives every node a DC path. To show that it moves no figure, the tt deck was also run without it (source stepping converged there).
+
+| Figure at tt | With the shunt | Without |
+|---|---|---|
+| Ones of 256 | 191 | 191 |
+| Supply power (mW) | 1.063 | 1.059 |
+| Latest dout edge (ns) | 2.167 | 2.229 |
+| Earliest dout edge (ns) | 1.865 | 1.865 |
+| OTA1 input common mode at the first decision (mV) | 293.0 | 306.8 |
+
+Both runs used the first comparator. A 1 TOhm shunt leaks 0.3 pA at 0.3 V, about 1 uV on a virtual ground over the whole run, so the 14 mV difference in the input common mode comes from the floating nodes' charge at the operating point, which depends on how the solver reached it, not from the shunt's current.
+
+### Failure: ss_cold mismatch sample stopped
+
+One of the five mismatch samples at ss_cold stopped at 914 ns with 'timestep too small' at node inp. CI runs the mismatch samples at tt only, where all five finished, so this stands as a note and not a row. If it appears at tt, `method=gear` in the loop deck is the next step, at a higher CPU cost.
+
+## Start-up
+
+The supply ramps from 0 to its corner value in 1 us with the clock running and reset held, and ibias ramps with it. Each cycle after the ramp both integrators' output common modes and three bias currents (OTA1's tail, OTA2's tail and the bias generator's reference) are sampled 1 ns before the rising clk edge, and the figure is the time from the end of the ramp to the last sample out of tolerance (20 mV, 2 %).
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Settling after the ramp (us) | at most 2 | 0.28 | 3.84 | 1.72 | 0.12 |
+| CPU time on one thread (s) | | 248 | 282 | 232 | 291 |
+
+Runs: `signoff sim signoff/elkwave.toml startup --corner CORNER`, schematic. The ss_cold run had the first comparator and an ibias source that did not ramp. The bench's `minutes` is 10.
+
+### Failure: OTA1's tail current moves with the signal at ss_hot
+
+At ss_hot the row misses. OTA2's tail creeps by 2 to 4 % for about 60 cycles after reset, and after that OTA1's tail dips 2.5 % below its final value at irregular intervals of 4 to 12 cycles, until the end of the run, as a quantity that follows the signal would. The most likely cause is OTA1's input common mode, which moves with the charge that each cycle brings, with a tail that has little headroom at ss_hot. This is the same cause as the input common-mode finding of the review, and the fix belongs to the OTA1 redesign (a vcmi replica and more tail headroom). The row stands in the pending list with 3.84 us.
+
+### Failure: ibias above the rail during the ramp
+
+The first startup deck fed ibias from a 10 uA ideal source while the supply was still at 0 V, so the operating point put ibias at 5.5 V. The source now ramps with the supply, as an off-chip reference on the same supply would.
