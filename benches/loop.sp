@@ -77,11 +77,12 @@ let int1_input_cm_max_mv = int1_cm_high*1e3
 * DECISIONS AND DOUT EDGES
 * Each decision is read 20 ns after its clk edge. Where it differs from the one before, dout
 * crossed mid-rail between the two reads, and that crossing is timed against the clk edge. An
-* edge before the clk edge reads negative. The level before the first decision is read too,
-* not taken from the reset preset, so a latch that leaves reset in the wrong state is timed.
+* edge before the clk edge reads negative. The level before the first decision is read, not
+* taken from the reset preset, and printed as reset_state, which is 1 if the latch left reset high.
 let t_before = first + 20n - period
 meas tran dout_before find v(dout) at=$&t_before
 let previous = dout_before gt half
+let reset_state = previous
 let ones = 0
 let edges = 0
 let latest = -1
@@ -127,6 +128,7 @@ if edges > 0
   echo dout_delay_ns = $&dout_delay_ns
   echo dout_hold_ns = $&dout_hold_ns
 end
+echo reset_state = $&reset_state
 echo release_ns = $&release_ns
 echo int1_input_cm_mv = $&int1_input_cm_mv
 echo int1_input_cm_min_mv = $&int1_input_cm_min_mv

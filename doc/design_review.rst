@@ -131,4 +131,4 @@ The first cut was reviewed by reading every cell and bench and by running the la
      - rsts is released 0.3 to 0.65 ns after the falling clk edge, while p1 is still high. The StrongARM evaluated through reset, so at release it could hold a decision made from its own offset, which the R-S latch then took. The loop at ss_cold read dout high before the first decision in two of six runs, so the first DAC after reset depended on the offset.
      - breaks the defined initial state (R6, R8)
      - An enable latch in the comparator follows reset only while p1 is low, and a second tail device keeps the StrongARM off until the first p1 after release.
-     - Done: ``benches/loop.sp`` reads dout before the first decision and times that edge if it moves, at every corner. The ss_cold run read it low.
+     - Done: ``benches/loop.sp`` prints ``reset_state``, the dout level after release and before the first decision, which the own row reset_state holds at 0 at every corner and in the mismatch samples.

@@ -178,7 +178,7 @@ Runs: `signoff sim signoff/elkwave.toml comparator_resolve --corner CORNER`, sch
 
 ### Failure: a decision taken during reset survived it
 
-rsts is released 0.3 to 0.65 ns after the falling clk edge, while p1 is still high. In the first cut the StrongARM kept evaluating through reset, so at release it could still hold a decision made from x2 = 0, that is from its own offset. When that decision was a one, the R-S latch took it the moment rsts fell, dout rose before the first real decision, and the y latch in the clock generator passed it to the first phase-2 DAC. The loop bench at ss_cold caught it in two of six runs (the nominal and one mismatch sample), where the bench read dout high before the first decision. The first DAC after reset therefore depended on the comparator's offset, which breaks the defined initial state that the model needs. The fix is the enable latch above. It takes NOT rsts only while p1 is low, so the tail stays off through reset and through the rest of the p1 pulse in which reset ends. The ss_cold loop run then read dout low before the first decision.
+rsts is released 0.3 to 0.65 ns after the falling clk edge, while p1 is still high. In the first cut the StrongARM kept evaluating through reset, so at release it could still hold a decision made from x2 = 0, that is from its own offset. When that decision was a one, the R-S latch took it the moment rsts fell, dout rose before the first real decision, and the y latch in the clock generator passed it to the first phase-2 DAC. The loop bench at ss_cold caught it in two of six runs (the nominal and one mismatch sample), where the bench read dout high before the first decision. The first DAC after reset therefore depended on the comparator's offset, which breaks the defined initial state that the model needs. The fix is the enable latch above. It takes NOT rsts only while p1 is low, so the tail stays off through reset and through the rest of the p1 pulse in which reset ends. With the enable, every loop run at the four corners and the five mismatch samples at tt read dout low before the first decision. The loop bench now prints that level as reset_state, and an own row holds it at 0.
 
 ## Whole loop
 
