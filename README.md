@@ -14,7 +14,7 @@ Elkwave is a second-order, single-bit, switched-capacitor delta-sigma modulator 
 
 ## Results
 
-The whole circuit runs as a first cut on transistors at every corner. Every figure below is from the schematic (kit device models, estimated wire loads, no layout), from `signoff sim signoff/elkwave.toml BENCH --corner CORNER`. Rows not met are listed in `signoff/pending` with their best figure.
+The whole circuit runs as a first cut on transistors at every corner. Every figure below is from the schematic (kit device models, estimated wire loads, no layout), from the run of `make test` (`signoff run signoff/elkwave.toml`) on a clean clone of this tree, except the DC gain, which that run withholds. Rows not met are listed in `signoff/pending` with their best figure.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -23,15 +23,15 @@ The whole circuit runs as a first cut on transistors at every corner. Every figu
 | Supply power (mW) | at most 1.5 at tt | 1.063 | 0.834 | 0.754 | 1.325 |
 | Latest dout edge after clk (ns) | at most 10 | 2.117 | 3.315 | 3.590 | 1.402 |
 | Earliest dout edge after clk (ns) | at least 1 | 1.881 | 2.903 | 2.956 | 1.277 |
-| Start-up after the supply ramp (us) | at most 2 | 0.28 | 3.84 | 1.72 | 0.12 |
+| Start-up after the supply ramp (us) | at most 2 | 0.28 | 3.84 | 1.69 | 0.12 |
 | int1 settling, 0.33 V step (ns) | at most 12 | 5.79 | 7.73 | 6.81 | 3.40 |
-| int1 DC gain (dB) | at least 55 | 46.0 | 33.2 | 47.1 | no AC operating point |
-| Input noise, 0 to 500 kHz at 85 C (uVrms) | at most 60 | 242 (see below) | | | |
+| int1 DC gain, earlier runs (dB) | at least 55 | 46.0 | 33.2 | 47.1 | no AC operating point |
+| Input noise, 0 to 500 kHz at 85 C, as the deck prints it (uVrms) | at most 60 | 279 | 148 | 148 | 524 |
 | Comparator resolve time, 1 mV (ns) | at most 5 | 0.687 | 1.175 | 1.429 | 0.440 |
 | Gap between phases (ns) | 0.5 to 1.5 | 0.782 | 1.202 | 1.222 | 0.542 |
-| Early-phase lead (ns) | 0.2 to 0.5 | 0.287 | 0.400 | 0.426 | 0.218 |
+| Early-phase lead, least and most (ns) | 0.2 to 0.5 | 0.287, 0.288 | 0.400, 0.403 | 0.426, 0.428 | 0.218, 0.219 |
 
-The loop, start-up and comparator figures are from the netlists in this tree. The settling, gain, noise and clock figures are from earlier runs of the same int1, bias_gen and clock_gen cells. The noise deck refers a noise current at int1's virtual ground as a continuous-time current, which the sampled loop does not see, so its 242 uV overstates the noise. The review estimates the true figure near 70 uV, still over the row (finding R16). `doc/design-notes.md` gives the rest of the figures and the failures met, and `doc/design_review.rst` the review findings and their tests.
+The DC gain figures are from earlier runs of `int1_loop_gain` on the same int1 cell, before the deck learned to withhold figures from an invalid operating point. The noise deck refers a noise current at int1's virtual ground as a continuous-time current, which the sampled loop does not see, so its figures overstate the noise. The review estimates the true figure near 70 uV, still over the row (finding R16). `doc/design-notes.md` gives the rest of the figures and the failures met, and `doc/design_review.rst` the review findings and their tests.
 
 ## Quick start
 

@@ -35,15 +35,15 @@ We draw three conclusions for the switches and the OTAs.
 
 `benches/noise.sp` takes the input-referred noise in 0 to 500 kHz from four `.noise` runs at the row's temperature (85 C). Each sampled figure is the whole variance, to 100 GHz, of the voltage that a sampling edge freezes, and 1/32 of it falls in band. The phase-2 figure is the voltage across CI1, because that is the charge left behind when p2e opens. int2's contributor covers its own kT/C only (Cs2a and Cs2b in both phases); OTA2's noise and OTA1's noise sampled in its hold phase are not in the bench yet.
 
-| Contributor (uVrms) | Budget | tt, 85 C |
-|---|---|---|
-| Cs1 sampling the input (phase 1) | 35 with phase 2 | 25.6 |
-| Cs1 in phase 2 and OTA1 thermal | 33 | 47.2 |
-| OTA1 flicker | 12 | 235.5 |
-| int2 kT/C | 12 | 8.1 |
-| Total | 60 | 241.7 |
+| Contributor (uVrms) | Budget | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Cs1 sampling the input (phase 1) | 35 with phase 2 | 25.7 | 25.9 | 25.9 | 26.5 |
+| Cs1 in phase 2 and OTA1 thermal | 33 | 54.5 | 46.4 | 46.4 | 64.1 |
+| OTA1 flicker | 12 | 272.3 | 137.7 | 137.7 | 519.5 |
+| int2 kT/C | 12 | 7.6 | 8.5 | 8.5 | 7.4 |
+| Total | 60 | 278.9 | 147.8 | 147.8 | 524.2 |
 
-Run: `signoff sim signoff/elkwave.toml noise --corner tt`, schematic.
+Run: the CI run of this tree (see CI run), schematic, every corner at 85 C, so ss_hot and ss_cold are the same case. An earlier run of the deck at tt, before its solver options moved from the configuration into the deck, gave 235.5 uV of flicker and 241.7 uV in all. We have not traced that difference, because the deck's treatment of the flicker contributor is wrong in any case (review finding R16).
 
 ### Failure: bias noise counted as signal
 
@@ -55,7 +55,7 @@ Reading x1 instead of the voltage across CI1 counted the virtual-ground noise as
 
 ### Failure: OTA1 flicker noise
 
-OTA1's flicker noise is 235 uV in band, twenty times its budget, and sets the total. The input pair is 60u/0.3u and the folding sinks are 0.5 um long, both far too small in area for 1/f noise at 500 kHz, and the fully delaying integrator does not cancel low-frequency noise at its virtual ground. The fix is larger and longer input and sink devices (the PMOS pair's 1/f noise falls with gate area), or correlated double sampling of the virtual ground. It is not done yet, so input_noise stands in the pending list with this figure.
+The deck reads OTA1's flicker noise as 138 to 520 uV in band, far over its budget, and it sets the total. Review finding R16 finds that most of it comes from the deck's method (a noise current at the virtual ground referred as a continuous-time current), so these figures are upper bounds. The input pair is 60u/0.3u and the folding sinks are 0.5 um long, both far too small in area for 1/f noise at 500 kHz, and the fully delaying integrator does not cancel low-frequency noise at its virtual ground. The fix is larger and longer input and sink devices (the PMOS pair's 1/f noise falls with gate area), or correlated double sampling of the virtual ground. It is not done yet, so input_noise stands in the pending list with this figure.
 
 ## Clock generator
 
@@ -233,10 +233,10 @@ The supply ramps from 0 to its corner value in 1 us with the clock running and r
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Settling after the ramp (us) | at most 2 | 0.28 | 3.84 | 1.72 | 0.12 |
+| Settling after the ramp (us) | at most 2 | 0.28 | 3.84 | 1.69 | 0.12 |
 | CPU time on one thread (s) | | 248 | 282 | 232 | 291 |
 
-Runs: `signoff sim signoff/elkwave.toml startup --corner CORNER`, schematic. The ss_cold run had the first comparator and an ibias source that did not ramp. The bench's `minutes` is 10.
+Runs: `signoff sim signoff/elkwave.toml startup --corner CORNER`, schematic, and for the settling at ss_cold the CI run below. The ss_cold CPU time is from a run with the first comparator and an ibias source that did not ramp, which settled in 1.72 us. The bench's `minutes` is 10.
 
 ### Failure: OTA1's tail current moves with the signal at ss_hot
 
@@ -245,3 +245,7 @@ At ss_hot the row misses. OTA2's tail creeps by 2 to 4 % for about 60 cycles aft
 ### Failure: ibias above the rail during the ramp
 
 The first startup deck fed ibias from a 10 uA ideal source while the supply was still at 0 V, so the operating point put ibias at 5.5 V. The source now ramps with the supply, as an off-chip reference on the same supply would.
+
+## CI run
+
+`bash .ci/run` on a clean clone with an empty HOME and 8 cores took 18 minutes of wall time (114 minutes of CPU) and ended in SIGNOFF OPEN. Its loop, start-up, comparator, clock and settling figures equal the single-corner runs above, except start-up at ss_cold (1.69 us). The noise deck printed 279 uV at tt, 148 uV at ss_hot and ss_cold and 524 uV at ff_cold, all at 85 C. The flicker contributor sets each of them (272, 138 and 520 uV), and it is the contributor that the deck refers wrongly (review finding R16). The planted comparator fault was caught.
