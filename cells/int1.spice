@@ -21,77 +21,52 @@ xldp sp vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=32           ; 80 uA
 xldn sn vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=32
 .ends int1_ota
 
-.subckt int1 vdd vss inp inn refp refn x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb rsts rstsb
-+ vbn vbnc vbp vbpc vcmi vcmo
-
-xota vdd vss gp gn x1p x1n cmc vbn vbnc vbp vbpc int1_ota
+.subckt int1_branch vdd vss in bot top vg refp refn p1 p1b p1e p2e refpsel refnsel vcmi
 
 * INPUT SAMPLING
 * 0.3 um gates, because a minimum-length gate barely conducts at 0.6 V at ss_cold
-xsinpn inp p1 bp vss sg13_lv_nmos w=12u l=0.3u ng=2
-xsinpp inp p1b bp vdd sg13_lv_pmos w=12u l=0.3u ng=2
-xsinnn inn p1 bn vss sg13_lv_nmos w=12u l=0.3u ng=2
-xsinnp inn p1b bn vdd sg13_lv_pmos w=12u l=0.3u ng=2
-xstp tp p1e vcmi vss sg13_lv_nmos w=4u l=0.3u                ; top plate at vcmi, NMOS alone
-xstn tn p1e vcmi vss sg13_lv_nmos w=4u l=0.3u
+xsinn in p1 bot vss sg13_lv_nmos w=12u l=0.3u ng=2
+xsinp in p1b bot vdd sg13_lv_pmos w=12u l=0.3u ng=2
+xstop top p1e vcmi vss sg13_lv_nmos w=4u l=0.3u               ; top plate at vcmi, NMOS alone
 
 * REFERENCE
 * refn passes through NMOS alone and refp through PMOS alone, sized for the 800 Ohm path budget
-xdpp bp p2yb refp vdd sg13_lv_pmos w=60u l=0.13u ng=12
-xdpn bp p2n refn vss sg13_lv_nmos w=20u l=0.13u ng=4
-xdnn bn p2y refn vss sg13_lv_nmos w=20u l=0.13u ng=4
-xdnp bn p2nb refp vdd sg13_lv_pmos w=60u l=0.13u ng=12
+xdp bot refpsel refp vdd sg13_lv_pmos w=60u l=0.13u ng=12
+xdn bot refnsel refn vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * VIRTUAL GROUND
-xsvp tp p2e gp vss sg13_lv_nmos w=20u l=0.13u ng=4
-xsvn tn p2e gn vss sg13_lv_nmos w=20u l=0.13u ng=4
+xsv top p2e vg vss sg13_lv_nmos w=20u l=0.13u ng=4
 
-* SAMPLING CAPACITORS
-xcsp1 bp tp cap_cmim w=9.1u l=9.1u
-xcsp2 bp tp cap_cmim w=9.1u l=9.1u
-xcsp3 bp tp cap_cmim w=9.1u l=9.1u
-xcsp4 bp tp cap_cmim w=9.1u l=9.1u
-xcsn1 bn tn cap_cmim w=9.1u l=9.1u
-xcsn2 bn tn cap_cmim w=9.1u l=9.1u
-xcsn3 bn tn cap_cmim w=9.1u l=9.1u
-xcsn4 bn tn cap_cmim w=9.1u l=9.1u
+* SAMPLING CAPACITOR
+xcs bot top int1_cs
+.ends int1_branch
 
-* INTEGRATING CAPACITORS
-xcip1 gp x1p cap_cmim w=9.1u l=9.1u
-xcip2 gp x1p cap_cmim w=9.1u l=9.1u
-xcip3 gp x1p cap_cmim w=9.1u l=9.1u
-xcip4 gp x1p cap_cmim w=9.1u l=9.1u
-xcip5 gp x1p cap_cmim w=9.1u l=9.1u
-xcip6 gp x1p cap_cmim w=9.1u l=9.1u
-xcip7 gp x1p cap_cmim w=9.1u l=9.1u
-xcip8 gp x1p cap_cmim w=9.1u l=9.1u
-xcip9 gp x1p cap_cmim w=9.1u l=9.1u
-xcip10 gp x1p cap_cmim w=9.1u l=9.1u
-xcip11 gp x1p cap_cmim w=9.1u l=9.1u
-xcip12 gp x1p cap_cmim w=9.1u l=9.1u
-xcin1 gn x1n cap_cmim w=9.1u l=9.1u
-xcin2 gn x1n cap_cmim w=9.1u l=9.1u
-xcin3 gn x1n cap_cmim w=9.1u l=9.1u
-xcin4 gn x1n cap_cmim w=9.1u l=9.1u
-xcin5 gn x1n cap_cmim w=9.1u l=9.1u
-xcin6 gn x1n cap_cmim w=9.1u l=9.1u
-xcin7 gn x1n cap_cmim w=9.1u l=9.1u
-xcin8 gn x1n cap_cmim w=9.1u l=9.1u
-xcin9 gn x1n cap_cmim w=9.1u l=9.1u
-xcin10 gn x1n cap_cmim w=9.1u l=9.1u
-xcin11 gn x1n cap_cmim w=9.1u l=9.1u
-xcin12 gn x1n cap_cmim w=9.1u l=9.1u
+* Cs1, four units of Cu1
+.subckt int1_cs bot top
+xc1 bot top cap_cmim w=9.1u l=9.1u
+xc2 bot top cap_cmim w=9.1u l=9.1u
+xc3 bot top cap_cmim w=9.1u l=9.1u
+xc4 bot top cap_cmim w=9.1u l=9.1u
+.ends int1_cs
 
-* RESET
-* CI is shorted differentially and its input plates are held at vcmi, so CI keeps vcmo - vcmi and never goes to zero.
-* The CMFB keeps running, and the island reaches its clocked state within about ten cycles of reset.
-xrgn gp rsts gn vss sg13_lv_nmos w=2u l=0.3u
-xrgp gp rsts vcmi vss sg13_lv_nmos w=1u l=0.3u
-xrgq gn rsts vcmi vss sg13_lv_nmos w=1u l=0.3u
-xrxn x1p rsts x1n vss sg13_lv_nmos w=4u l=0.3u
-xrxp x1p rstsb x1n vdd sg13_lv_pmos w=4u l=0.3u
+* CI1, twelve units of Cu1
+.subckt int1_ci g x
+xc1 g x cap_cmim w=9.1u l=9.1u
+xc2 g x cap_cmim w=9.1u l=9.1u
+xc3 g x cap_cmim w=9.1u l=9.1u
+xc4 g x cap_cmim w=9.1u l=9.1u
+xc5 g x cap_cmim w=9.1u l=9.1u
+xc6 g x cap_cmim w=9.1u l=9.1u
+xc7 g x cap_cmim w=9.1u l=9.1u
+xc8 g x cap_cmim w=9.1u l=9.1u
+xc9 g x cap_cmim w=9.1u l=9.1u
+xc10 g x cap_cmim w=9.1u l=9.1u
+xc11 g x cap_cmim w=9.1u l=9.1u
+xc12 g x cap_cmim w=9.1u l=9.1u
+.ends int1_ci
 
-* DYNAMIC CMFB
+.subckt int1_cmfb vdd vss x1p x1n cmc p1 p1b p2 p2b vbn vcmo
+
 xccp x1p cmc cap_cmim w=9.1u l=9.1u                          ; sense, one Cu1 each
 xccn x1n cmc cap_cmim w=9.1u l=9.1u
 xcrp rtp rbp cap_cmim w=9.1u l=9.1u                          ; refresh, equal to sense for fast start-up
@@ -110,4 +85,33 @@ xjtnn rtn p1 x1n vss sg13_lv_nmos w=1u l=0.3u
 xjtnp rtn p1b x1n vdd sg13_lv_pmos w=1u l=0.3u
 xjbp rbp p1 cmc vss sg13_lv_nmos w=0.5u l=0.3u
 xjbn rbn p1 cmc vss sg13_lv_nmos w=0.5u l=0.3u
+.ends int1_cmfb
+
+.subckt int1_reset vdd vss gp gn x1p x1n rsts rstsb vcmi
+
+* CI is shorted differentially and its input plates are held at vcmi, so CI keeps vcmo - vcmi and never goes to zero.
+* The CMFB keeps running, and the island reaches its clocked state within about ten cycles of reset.
+xrgn gp rsts gn vss sg13_lv_nmos w=2u l=0.3u
+xrgp gp rsts vcmi vss sg13_lv_nmos w=1u l=0.3u
+xrgq gn rsts vcmi vss sg13_lv_nmos w=1u l=0.3u
+xrxn x1p rsts x1n vss sg13_lv_nmos w=4u l=0.3u
+xrxp x1p rstsb x1n vdd sg13_lv_pmos w=4u l=0.3u
+.ends int1_reset
+
+.subckt int1 vdd vss inp inn refp refn x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb rsts rstsb
++ vbn vbnc vbp vbpc vcmi vcmo
+
+xota vdd vss gp gn x1p x1n cmc vbn vbnc vbp vbpc int1_ota
+
+* SAMPLING BRANCHES
+* y high sends refp to the positive side and refn to the negative side
+xbrp vdd vss inp bp tp gp refp refn p1 p1b p1e p2e p2yb p2n vcmi int1_branch
+xbrn vdd vss inn bn tn gn refp refn p1 p1b p1e p2e p2nb p2y vcmi int1_branch
+
+* INTEGRATING CAPACITORS
+xcip gp x1p int1_ci
+xcin gn x1n int1_ci
+
+xcm vdd vss x1p x1n cmc p1 p1b p2 p2b vbn vcmo int1_cmfb
+xrst vdd vss gp gn x1p x1n rsts rstsb vcmi int1_reset
 .ends int1
