@@ -1,9 +1,14 @@
-int1 settling: 0.33 V differential output step in the first phase 2 after ten cycles of reset
+int1 settling: 0.33 V differential output steps of both signs in the first phase 2 after ten cycles of reset
 
 * SOLVER
 * gear and a tight reltol, with which this deck was validated; under trap the kit's MOS can
 * stop with 'timestep too small' in short decks like this one
 .option method=gear reltol=1e-4
+
+* int2's floating sampling nodes need a DC path
+.option rshunt=1e12
+
+.include cells/int2.spice
 
 .param period=31.25n
 .param tp1=1n
@@ -19,7 +24,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * PHASES
-* 0.8 ns gaps, early phases lead by 0.3 ns, y held low so p2n carries the DAC
+* 0.8 ns gaps, early phases lead by 0.3 ns
 vp1 p1s 0 pulse(0 {vdd} {tp1} 0.2n 0.2n {width-0.2n} {period})
 vp1b p1bs 0 pulse({vdd} 0 {tp1} 0.2n 0.2n {width-0.2n} {period})
 vp1e p1es 0 pulse(0 {vdd} {tp1} 0.2n 0.2n {width-0.2n-lead} {period})
@@ -28,12 +33,14 @@ vp2 p2s 0 pulse(0 {vdd} {tp2} 0.2n 0.2n {width-0.2n} {period})
 vp2b p2bs 0 pulse({vdd} 0 {tp2} 0.2n 0.2n {width-0.2n} {period})
 vp2e p2es 0 pulse(0 {vdd} {tp2} 0.2n 0.2n {width-0.2n-lead} {period})
 vp2eb p2ebs 0 pulse({vdd} 0 {tp2} 0.2n 0.2n {width-0.2n-lead} {period})
-vp2n p2ns 0 pulse(0 {vdd} {tp2} 0.2n 0.2n {width-0.2n} {period})
-vp2nb p2nbs 0 pulse({vdd} 0 {tp2} 0.2n 0.2n {width-0.2n} {period})
-vp2y p2ys 0 0
-vp2yb p2ybs 0 {vdd}
 vrst rstss 0 pwl(0 {vdd} {trel} {vdd} {trel+0.2n} 0)
 vrstb rstsbs 0 pwl(0 0 {trel} 0 {trel+0.2n} {vdd})
+
+* ONE STEP
+* The DAC select lines come in as ports: with y low p2n carries the DAC and the step is positive,
+* with y high p2y carries it and the input's sign is turned, so the step is negative.
+.subckt stepper vdd vss p1s p1bs p1es p1ebs p2s p2bs p2es p2ebs p2ys p2ybs p2ns p2nbs rstss rstsbs x1p x1n
++ params: vdiff=0.49
 rp1 p1s p1 50
 rp1b p1bs p1b 50
 rp1e p1es p1e 50
@@ -50,8 +57,8 @@ rrst rstss rsts 50
 rrstb rstsbs rstsb 50
 
 * INPUT AND REFERENCE
-vinp inps 0 {0.6+vin/2}
-vinn inns 0 {0.6-vin/2}
+vinp inps 0 {0.6+vdiff/2}
+vinn inns 0 {0.6-vdiff/2}
 rinp inps inp 500
 rinn inns inn 500
 vrefp refps 0 0.85
@@ -67,18 +74,15 @@ xbias vdd vss ibias vbn vbnc vbp vbpc vcmi vcmo bias_gen
 xdut vdd vss inp inn refp refn x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb rsts rstsb
 + vbn vbnc vbp vbpc vcmi vcmo int1
 
-* LOADS
-* int2 samples x1 on Cs2a in phase 1
-xlsp x1p p1 cs2p vss sg13_lv_nmos w=4u l=0.3u
-xlsq x1p p1b cs2p vdd sg13_lv_pmos w=4u l=0.3u
-xlnp x1n p1 cs2n vss sg13_lv_nmos w=4u l=0.3u
-xlnq x1n p1b cs2n vdd sg13_lv_pmos w=4u l=0.3u
-xcs2p1 cs2p vcmi cap_cmim w=10u l=10u
-xcs2p2 cs2p vcmi cap_cmim w=10u l=10u
-xcs2p3 cs2p vcmi cap_cmim w=10u l=10u
-xcs2n1 cs2n vcmi cap_cmim w=10u l=10u
-xcs2n2 cs2n vcmi cap_cmim w=10u l=10u
-xcs2n3 cs2n vcmi cap_cmim w=10u l=10u
+* NEXT STAGE
+* int2 samples x1 on Cs2a in phase 1. Its OTA side is held at its DC levels.
+xnext vdd vss x1p x1n refp refn x2p x2n vgp vgn cm2 p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb
++ vss vdd vbn vcmi vcmo int2_network
+ex2p x2p vss vcmo vss 1
+ex2n x2n vss vcmo vss 1
+evgp vgp vss vcmi vss 1
+evgn vgn vss vcmi vss 1
+ecm2 cm2 vss vbn vss 1
 cw_x1p x1p 0 20f
 cw_x1n x1n 0 20f
 cw_p1 p1 0 60f
@@ -101,26 +105,49 @@ cw_vbp vbp 0 40f
 cw_vbpc vbpc 0 40f
 cw_vcmi vcmi 0 40f
 cw_vcmo vcmo 0 40f
+.ends stepper
+
+xpos vdd vss p1s p1bs p1es p1ebs p2s p2bs p2es p2ebs vss vdd p2s p2bs rstss rstsbs xpp xpn stepper vdiff={vin}
+xneg vdd vss p1s p1bs p1es p1ebs p2s p2bs p2es p2ebs p2s p2bs vss vdd rstss rstsbs xnp xnn stepper vdiff={-vin}
 
 .control
 set num_threads=1
-save vdd x1p x1n p2 p2e
+save vdd xpp xpn xnp xnn p2s p2es
 tran 10p 346n
 
-let x1 = v(x1p) - v(x1n)
 let half = v(vdd)[0]/2
 
 * PHASE 2 WINDOW
-meas tran t_start when v(p2)=$&half rise=11
-meas tran t_end when v(p2e)=$&half fall=11
+meas tran t_start when v(p2s)=$&half rise=11
+meas tran t_end when v(p2es)=$&half fall=11
 let t_final = t_end - 0.1n
-meas tran x1_final find x1 at=$&t_final
-meas tran x1_before find x1 at=$&t_start
-let tol = 1e-3*abs(x1_final - x1_before)
-let err = abs(x1 - x1_final)
-meas tran t_settle when err=$&tol cross=last from=$&t_start to=$&t_final
 
-let settle_ns = (t_settle - t_start)*1e9
+* POSITIVE STEP
+let xpos = v(xpp) - v(xpn)
+meas tran pos_final find xpos at=$&t_final
+meas tran pos_before find xpos at=$&t_start
+let tol_pos = 1e-3*abs(pos_final - pos_before)
+let err_pos = abs(xpos - pos_final)
+meas tran t_pos when err_pos=$&tol_pos cross=last from=$&t_start to=$&t_final
+
+* NEGATIVE STEP
+let xneg = v(xnp) - v(xnn)
+meas tran neg_final find xneg at=$&t_final
+meas tran neg_before find xneg at=$&t_start
+let tol_neg = 1e-3*abs(neg_final - neg_before)
+let err_neg = abs(xneg - neg_final)
+meas tran t_neg when err_neg=$&tol_neg cross=last from=$&t_start to=$&t_final
+
+let step_pos_v = pos_final - pos_before
+let step_neg_v = neg_final - neg_before
+let settle_pos_ns = (t_pos - t_start)*1e9
+let settle_neg_ns = (t_neg - t_start)*1e9
+let settle_ns = settle_pos_ns
+if settle_neg_ns > settle_pos_ns
+  let settle_ns = settle_neg_ns
+end
+print step_pos_v step_neg_v
+print settle_pos_ns settle_neg_ns
 print settle_ns
 .endc
 .end

@@ -13,17 +13,22 @@ xnp2 vbpc vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 xp1 vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
 
 * PMOS CASCODE GATE
-* A long diode at 10 uA sits one overdrive below a unit cascode, so the sources keep about 0.2 V
-xp2 vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=1u
+* A replica of OTA1's PMOS cascode at its current density sits on a triode device that stands in for
+* the load's Vds, so the gate follows the cascode's Vgs and the load's saturation voltage over corners.
+xp2 vbpc vbpc pct vdd sg13_lv_pmos w=16u l=1u ng=4
+xp4 pct vbpc vdd vdd sg13_lv_pmos w=3u l=2u
 
 * NMOS CASCODE GATE
 xp3 vbnc vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
-xn3 vbnc vbnc vss vss sg13_lv_nmos w=1u l=4u          ; one overdrive above a unit cascode
+xn3 vbnc vbnc nct vss sg13_lv_nmos w=16u l=1u ng=4
+xn4 nct vbnc vss vss sg13_lv_nmos w=1.5u l=2u
 
 * INPUT COMMON MODE
-* A unit source into a resistor, because a PMOS diode rises to 0.5 V at ss_cold and starves the tail
-xp5 vcmi vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
-xrcm vcmi vss vss rppd w=0.5u l=56u                   ; 40 kOhm, 0.4 V at 10 uA
+* A replica of one OTA1 input device at its current density, under a resistor that stands in for
+* the tail's Vds, so vcmi is one input Vgs and about 0.35 V below vdd at every corner.
+xrcm vdd vct vss rppd w=0.5u l=58u
+xp5 vct vcmi vcmi vct sg13_lv_pmos w=8u l=0.5u ng=2
+xn5 vcmi vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 
 * OUTPUT COMMON MODE
 xr1 vdd vcmo vss rhigh w=0.5u l=60u                   ; about 4 uA at 1.2 V

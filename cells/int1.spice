@@ -1,24 +1,31 @@
 .subckt int1_ota vdd vss gp gn outp outn cmc vbn vbnc vbp vbpc
 
 * INPUT PAIR
-xtail tail vbp vdd vdd sg13_lv_pmos w=192u l=0.5u ng=96       ; 24 units, 240 uA
-xinp fp gp tail tail sg13_lv_pmos w=60u l=0.3u ng=30          ; gm 1.2 mS at 120 uA
-xinn fn gn tail tail sg13_lv_pmos w=60u l=0.3u ng=30
+xtail tail vbp vdd vdd sg13_lv_pmos w=128u l=0.5u ng=64       ; 16 units, about 200 uA
+xinp fp gp tail tail sg13_lv_pmos w=128u l=0.5u ng=32          ; 64 um2 each for flicker, gm about 1.5 mS
+xinn fn gn tail tail sg13_lv_pmos w=128u l=0.5u ng=32
+
+* LOCAL BIAS FOR THE LONG SINKS AND LOADS
+* The sinks and loads are long for flicker noise and output resistance, so they can't mirror the
+* 0.5 um units of bias_gen. Each gets a diode of its own length fed by one unit.
+xbnf vbl vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
+xbnd vbl vbl vss vss sg13_lv_nmos w=12u l=3u ng=3
+xbpf vpl vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+xbpd vpl vpl vdd vdd sg13_lv_pmos w=24u l=2u ng=6
 
 * FOLDING SINKS
-* 120 uA of each 200 uA sink is fixed on vbn and 80 uA follows the CMFB island
-xskp fp vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=24
-xskn fn vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=24
-xscp fp cmc vss vss sg13_lv_nmos w=32u l=0.5u ng=16
-xscn fn cmc vss vss sg13_lv_nmos w=32u l=0.5u ng=16
+xskp fp vbl vss vss sg13_lv_nmos w=132u l=3u ng=33            ; about 160 uA with the CMFB pair
+xskn fn vbl vss vss sg13_lv_nmos w=132u l=3u ng=33
+xscp fp cmc vss vss sg13_lv_nmos w=12u l=2u ng=3              ; about 20 uA with cmc at vbn
+xscn fn cmc vss vss sg13_lv_nmos w=12u l=2u ng=3
 
 * CASCODES AND LOADS
-xncp outp vbnc fp vss sg13_lv_nmos w=64u l=1u ng=32           ; long for output resistance
-xncn outn vbnc fn vss sg13_lv_nmos w=64u l=1u ng=32
-xpcp outp vbpc sp vdd sg13_lv_pmos w=128u l=1u ng=64
-xpcn outn vbpc sn vdd sg13_lv_pmos w=128u l=1u ng=64
-xldp sp vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=32           ; 80 uA
-xldn sn vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=32
+xncp outp vbnc fp vss sg13_lv_nmos w=96u l=1u ng=24
+xncn outn vbnc fn vss sg13_lv_nmos w=96u l=1u ng=24
+xpcp outp vbpc sp vdd sg13_lv_pmos w=64u l=1u ng=16
+xpcn outn vbpc sn vdd sg13_lv_pmos w=64u l=1u ng=16
+xldp sp vpl vdd vdd sg13_lv_pmos w=108u l=2u ng=27             ; about 60 uA
+xldn sn vpl vdd vdd sg13_lv_pmos w=108u l=2u ng=27
 .ends int1_ota
 
 .subckt int1_branch vdd vss in bot top vg refp refn p1 p1b p1e p2e refpsel refnsel vcmi
@@ -41,12 +48,13 @@ xsv top p2e vg vss sg13_lv_nmos w=20u l=0.13u ng=4
 xcs bot top int1_cs
 .ends int1_branch
 
-* Cs1, four units of Cu1
+* Cs1, four units of Cu1. The MIM top plate (first terminal) is on the virtual-ground side, so the
+* bottom plate's substrate capacitance stays on the driven side.
 .subckt int1_cs bot top
-xc1 bot top cap_cmim w=9.1u l=9.1u
-xc2 bot top cap_cmim w=9.1u l=9.1u
-xc3 bot top cap_cmim w=9.1u l=9.1u
-xc4 bot top cap_cmim w=9.1u l=9.1u
+xc1 top bot cap_cmim w=9.1u l=9.1u
+xc2 top bot cap_cmim w=9.1u l=9.1u
+xc3 top bot cap_cmim w=9.1u l=9.1u
+xc4 top bot cap_cmim w=9.1u l=9.1u
 .ends int1_cs
 
 * CI1, twelve units of Cu1
