@@ -16,11 +16,12 @@ xinp foldn inp tail tail sg13_lv_pmos w=24u l=0.3u ng=8      ; bulk on tail for 
 xinn foldp inn tail tail sg13_lv_pmos w=24u l=0.3u ng=8
 
 * FOLDING SINKS
-* Two of the seven units on each side take the CMFB control, so the control node sees a small gate.
-xsfn foldn vbn vss vss sg13_lv_nmos w=20u l=0.5u ng=10
-xsfp foldp vbn vss vss sg13_lv_nmos w=20u l=0.5u ng=10
-xscn foldn cmctrl vss vss sg13_lv_nmos w=8u l=0.5u ng=4
-xscp foldp cmctrl vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+* Six of the seven units on each side follow the CMFB control. The output common mode then moves
+* by only about n Ut ln(I/I0) when bias_gen's PMOS currents stray from ten times its unit.
+xsfn foldn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+xsfp foldp vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+xscn foldn cmctrl vss vss sg13_lv_nmos w=24u l=0.5u ng=12
+xscp foldp cmctrl vss vss sg13_lv_nmos w=24u l=0.5u ng=12
 
 * CASCODES
 xncn outn vbnc foldn vss sg13_lv_nmos w=24u l=1u ng=12       ; long for output resistance
@@ -31,8 +32,10 @@ xpsn srcn vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=12     ; 3 bias units, 30 uA 
 xpsp srcp vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=12
 
 * CMFB SENSE
-xccp outp cmsense cap_cmim w=6.2u l=6.2u
-xccn outn cmsense cap_cmim w=6.2u l=6.2u
+* One Cu2 each, so the charge of the refresh switches on the control node moves the clocked
+* common mode by only a few mV against the DC level.
+xccp outp cmsense cap_cmim w=9.8u l=9.8u
+xccn outn cmsense cap_cmim w=9.8u l=9.8u
 
 * HOLD COMPENSATION
 xclp outp vss cap_cmim w=7u l=7u
@@ -101,8 +104,8 @@ xrson x2p rsts x2n vss sg13_lv_nmos w=2u l=0.3u
 xrsop x2p rstsb x2n vdd sg13_lv_pmos w=2u l=0.3u
 
 * CMFB REFRESH
-xcrp rtp rbp cap_cmim w=4.4u l=4.4u
-xcrn rtn rbn cap_cmim w=4.4u l=4.4u
+xcrp rtp rbp cap_cmim w=7u l=7u                           ; half the sense capacitance
+xcrn rtn rbn cap_cmim w=7u l=7u
 xr1tp rtp p1 vcmo vss sg13_lv_nmos w=1u l=0.3u
 xr1tq rtp p1b vcmo vdd sg13_lv_pmos w=1u l=0.3u
 xr1tn rtn p1 vcmo vss sg13_lv_nmos w=1u l=0.3u
