@@ -227,4 +227,44 @@ xrcn qc2 qb2 vss vss sg13_lv_nmos w=1u l=0.13u
 xrcp qc2 qb2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u
 xren rstsb qc2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xrep rstsb qc2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
+* WIRE LOADS
+* Estimated for a 60 x 40 um cell at 0.1 fF/um. The clock and the early taps cross the cell, and
+* each driver chain is placed in a column beside its line.
+cw_ck ck vss 5f
+cw_cki cki vss 5f
+cw_set set vss 3f
+cw_setb setb vss 3f
+cw_s1 s1 vss 1f
+cw_s2 s2 vss 1f
+cw_a1 a1 vss 2f
+cw_a2 a2 vss 2f
+cw_l1 l1 vss 3f
+cw_l2 l2 vss 3f
+cw_g1 g1 vss 1f
+cw_g2 g2 vss 1f
+cw_ge1 ge1 vss 1f
+cw_ge2 ge2 vss 1f
+cw_gy gy vss 1f
+cw_gn gn vss 1f
+cw_h1 h1 vss 2f
+cw_h2 h2 vss 2f
+cw_he1 he1 vss 2f
+cw_he2 he2 vss 2f
+cw_hy hy vss 2f
+cw_hn hn vss 2f
+cw_b1_b b1_b vss 2f
+cw_b1_c b1_c vss 2f
+cw_b2_b b2_b vss 2f
+cw_b2_c b2_c vss 2f
+cw_be1_b be1_b vss 2f
+cw_be1_c be1_c vss 2f
+cw_be2_b be2_b vss 2f
+cw_be2_c be2_c vss 2f
+cw_by_b by_b vss 2f
+cw_by_c by_c vss 2f
+cw_bn_b bn_b vss 2f
+cw_bn_c bn_c vss 2f
+cw_yl yl vss 1f
+cw_ys ys vss 2f
+cw_ysb ysb vss 2f
 .ends clock_gen

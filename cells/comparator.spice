@@ -62,4 +62,19 @@ xqbin qbn qb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xqbip qbn qb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xybn yb qbn vss vss sg13_lv_nmos w=1u l=0.13u
 xybp yb qbn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+* WIRE LOADS
+* Estimated for a 20 x 15 um cell, Metal1 and Metal2 at 0.1 fF/um. The latch nodes are kept short
+* and equal, so they carry the same load.
+cw_tail tail vss 1f
+cw_dp dp vss 1f
+cw_dn dn vss 1f
+cw_outa outa vss 1.5f
+cw_outb outb vss 1.5f
+cw_en en vss 2f
+cw_seta seta vss 1.5f
+cw_setb setb vss 1.5f
+cw_q q vss 2f
+cw_qb qb vss 2f
+cw_qn qn vss 2f
+cw_qbn qbn vss 2f
 .ends comparator
