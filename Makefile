@@ -6,7 +6,9 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: setup typical test sweep clean
+PYTHON_EXE ?= python3
+
+.PHONY: setup typical test sweep crossings layout clean
 
 # PACKAGES
 setup:
@@ -21,11 +23,18 @@ setup:
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not installed"; exit 1; }
 
 # WHOLE MODULATOR AT TYPICAL
-typical: setup
+typical: setup layout
 	signoff sim signoff/elkwave.toml loop --corner tt --samples 0
 
+# INT1 LAYOUT
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.py layout/netlist.py cells/int1.spice
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/int1.py cells/int1.spice $@
+
 # SIGN-OFF OF EVERY CONFIGURATION
-test: setup
+test: setup layout
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -39,6 +48,16 @@ test: setup
 # threshold and gm/Id against length, and transmission-gate resistance
 sweep: setup
 	signoff sim signoff/elkwave.toml device_sweep --corner tt,ss_cold,ss_hot,ff_cold
+
+# CROSSINGS
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs
+crossings: setup
+	@status=0; \
+	for bench in int1_settle int1_loop_gain int2_loop_gain comparator_resolve clock_phases startup noise; do \
+		signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
