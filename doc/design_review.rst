@@ -106,27 +106,27 @@ The first cut was reviewed by reading every cell and bench and by running the la
      - The noise deck refers a noise current at the virtual ground (most likely the gate current's) as i/(2 pi f Cs1), where the sampled loop sees i T/Cs1, so it reads 242 uV where the true total is near 70 uV.
      - blocks input_noise
      - OTA1's voltage noise measured with its inputs held at AC, currents referred separately, then OTA1 sized for about 25 uV of flicker.
-     - Pending: the OTA1 redesign and the complete noise deck.
+     - Done: ``benches/noise.sp`` takes OTA1's voltage noise with its inputs held at AC and refers the gate current as i T/Cs1 (under 1 uV), and prints every contributor at every corner at 85 C. OTA1 was resized for flicker (18 uV in band). The row still misses at 65.2 to 71.4 uV, set by the phase-2 network, and stands in the pending list.
    * - R17
      - The noise and int1 loop-gain decks rebuild int1's switches and capacitors by copy, so they keep the old sizes when the cell changes.
      - risks every int1 row
      - Benches instantiate the cell's own subcircuits.
-     - Pending: the OTA1 redesign, which splits int1 into subcircuits the benches can use.
+     - Done: int1 is split into int1_ota, int1_branch, int1_cs, int1_ci, int1_cmfb and int1_reset, and the loop-gain, settling and noise benches instantiate them (int2's benches likewise). Moving OTA1's sinks from 136u to 132u moved the loop-gain bench's clocked output common mode at tt from -52.3 to -22.6 mV.
    * - R18
      - At ss_hot the NMOS cascodes of OTA1 have 0.114 V across them and are in triode, so the DC gain falls to 33 dB.
      - blocks int1_dc_gain
      - Cascode biases that track the devices they bias, and a headroom table before resizing.
-     - Pending: the loop-gain benches' headroom table and the OTA1 redesign.
+     - Done in part: both loop-gain benches print Vds less Vdsat of every OTA device at every corner, and the cascode gates come from replicas that track the devices below them (95 mV above Vdsat at ss_hot). The gain is 54.4 dB at tt and 50.8 dB at ss_hot, so int1_dc_gain stays pending.
    * - R19
      - OTA1's input common mode at the first decision after reset is 70 to 160 mV below vcmi at every corner, most likely from the charge of the large virtual-ground switches.
      - risks the input pair's range at the crossings
      - Bound it over the whole run and set the vcmi replica and the pair's range with it.
-     - In part: ``benches/loop.sp`` prints the range over the 256 cycles at every corner. The replica is pending with the OTA1 redesign.
+     - In part: ``benches/loop.sp`` prints the range over the 256 cycles at every corner, and vcmi now comes from a replica of the input pair (0.262 V at ss_cold). The range is 132 to 317 mV at ss_cold and 372 to 580 mV at ff_cold, inside the pair's working range, but no row bounds it yet (pending).
    * - R20
      - OTA1 draws 515 uA against 400 uA and the clock generator 245 uA against 100 uA, so the loop takes 1.06 mW at tt and 1.33 mW at ff_cold of the 1.5 mW row.
      - risks power
      - Gain and noise are bought with sizes and bias points, not current, and the phase lines' loads are reviewed.
-     - Done in part: the power row at tt in CI and the power at every corner in ``doc/design-notes.md``. The budget row stays pending.
+     - Done: OTA1 draws 354 uA at tt, and the loop takes 0.880 mW at tt and 1.086 mW at ff_cold (power row in CI). OTA2 and the clock generator are still over their budgets, which stays pending as budget_power.
    * - R21
      - rsts is released 0.3 to 0.65 ns after the falling clk edge, while p1 is still high. The StrongARM evaluated through reset, so at release it could hold a decision made from its own offset, which the R-S latch then took. The loop at ss_cold read dout high before the first decision in two of six runs, so the first DAC after reset depended on the offset.
      - breaks the defined initial state (R6, R8)

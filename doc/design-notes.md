@@ -25,6 +25,16 @@ Short notes on what we measured while choosing sizes, and on each design failure
 | | 0.3 | 875 | 2392 | 1514 | 521 |
 | NMOS alone at 0.4 V (Ohm) | 0.13 | 170 | 548 | 401 | 99 |
 
+The sweep also prints intrinsic gain and flicker noise against length (W/L = 10 at 10 uA, tt, one run):
+
+| Figure | 0.13 um | 0.3 um | 0.5 um | 1 um | 2 um | 4 um |
+|---|---|---|---|---|---|---|
+| NMOS gm/gds | 12.3 | 16.0 | 19.4 | 24.9 | 31.9 | 40.4 |
+| NMOS flicker at 1 kHz (nV/rtHz) | 793 | | 276 | 146 | | 39 |
+| PMOS flicker at 1 kHz (nV/rtHz) | 1994 | | 504 | 255 | | 67 |
+
+The NMOS intrinsic gain grows slowly with length, so OTA1's gain is set by its NMOS side. The PMOS gm/gds figures of that run were printed with the wrong sign and are not quoted here; the deck now prints them positive.
+
 We draw three conclusions for the switches and the OTAs.
 
 - The threshold falls steeply with length (reverse short-channel effect), most of all for NMOS. At ss_cold a minimum-length gate is 0.55 V against 0.34 V at 0.5 um.
@@ -33,29 +43,34 @@ We draw three conclusions for the switches and the OTAs.
 
 ## Input noise
 
-`benches/noise.sp` takes the input-referred noise in 0 to 500 kHz from four `.noise` runs at the row's temperature (85 C). Each sampled figure is the whole variance, to 100 GHz, of the voltage that a sampling edge freezes, and 1/32 of it falls in band. The phase-2 figure is the voltage across CI1, because that is the charge left behind when p2e opens. int2's contributor covers its own kT/C only (Cs2a and Cs2b in both phases); OTA2's noise and OTA1's noise sampled in its hold phase are not in the bench yet.
+`benches/noise.sp` estimates the input-referred noise in 0 to 500 kHz from thirteen `.noise` runs at the row's temperature (85 C). Each network is built from the cells' own sub-blocks (int1_branch, int1_ota, int1_ci, int1_cmfb, int1_reset, int2_network, int2_ota), held in one phase by DC levels on its switch gates, with noiseless 1 GOhm closures for the DC point (the sense capacitors included). The sampled-data rule is written in the deck: noise below 500 kHz counts as it is, the variance above the 16 MHz Nyquist frequency counts at 1/32, and errors at x1 are referred to the input through 9 |1 - z^-1|^2. OTA1's voltage noise is taken with its inputs held at AC, and the gate current is referred as a charge i T/Cs1 a cycle (review finding R16).
 
 | Contributor (uVrms) | Budget | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Cs1 sampling the input (phase 1) | 35 with phase 2 | 25.7 | 25.9 | 25.9 | 26.5 |
-| Cs1 in phase 2 and OTA1 thermal | 33 | 54.5 | 46.4 | 46.4 | 64.1 |
-| OTA1 flicker | 12 | 272.3 | 137.7 | 137.7 | 519.5 |
-| int2 kT/C | 12 | 7.6 | 8.5 | 8.5 | 7.4 |
-| Total | 60 | 278.9 | 147.8 | 147.8 | 524.2 |
+| Cs1 sampling the input (phase 1) | 35 with phase 2 | 25.1 | 24.8 | 24.8 | 26.2 |
+| Phase 2: switches, reference and OTA1 thermal | 33 (OTA1 thermal) | 61.4 | 55.7 | 55.7 | 62.5 |
+| OTA1 white floor in band | | 6.2 | 6.6 | 6.6 | 6.0 |
+| OTA1 flicker | 12 | 17.7 | 18.4 | 18.4 | 17.6 |
+| Gate current, as i T/Cs1 | | 0.90 | 0.83 | 0.83 | 0.92 |
+| int2 sampling (Cs2a kT/C and OTA1 in hold) | | 6.6 | 6.1 | 6.1 | 6.2 |
+| int2 integrating (its kT/C and OTA2) | | 11.0 | 10.7 | 10.7 | 11.2 |
+| Total | 60 | 70.1 | 65.2 | 65.2 | 71.4 |
 
-Run: the CI run of this tree (see CI run), schematic, every corner at 85 C, so ss_hot and ss_cold are the same case. An earlier run of the deck at tt, before its solver options moved from the configuration into the deck, gave 235.5 uV of flicker and 241.7 uV in all. We have not traced that difference, because the deck's treatment of the flicker contributor is wrong in any case (review finding R16).
+Runs: `signoff sim signoff/elkwave.toml noise --corner CORNER --samples 0 --at temp=85`, schematic, with the redesigned OTA1 and OTA2 (ss_hot and ss_cold are the same case at 85 C). The contributors add in quadrature. The sampling kT/C agrees with 2kT/Cs1/32 (24.9 uV at 85 C). OTA1 alone with its inputs held at AC reads 157 nV/rtHz at 1 kHz and 8.8 nV/rtHz at 16 MHz in this deck at tt. The gate current is 7.3 fA/rtHz at 1 kHz and under 1 uV in band, so it is negligible.
+
+The row misses by 9 to 19 %. The phase-2 network is 56 to 62 uV against the 33 uV given to OTA1's thermal noise, while the flicker is now 18 uV. The deck can't split phase 2 between OTA1 and the switches: a series source at the virtual ground keeps its gain far above the OTA's bandwidth, so each attempt at a split gave a share larger than the whole. Not included are the white noise that OTA1's input capacitance carries from the hold phase into phase 2, and any correlation between the two phases' flicker. input_noise stands in the pending list with 65.2 uV.
 
 ### Failure: bias noise counted as signal
 
-The first version sampled one side of Cs1 against vcmi and read 130 uV for the sampling kT/C, five times the 25 uV that kT/C gives. The noise of vcmi from bias_gen is common to both top plates, so it cancels in the differential charge, but a single-ended output counted all of it. The bench now samples both sides and reads the differential charge.
+The first version sampled one side of Cs1 against vcmi and read 130 uV for the sampling kT/C, five times the 25 uV that kT/C gives. The noise of vcmi from bias_gen is common to both top plates, so it cancels in the differential charge, but a single-ended output counted all of it. The bench samples both sides and reads the differential charge.
 
 ### Failure: OTA1 noise read at x1
 
-Reading x1 instead of the voltage across CI1 counted the virtual-ground noise as well and gave 181 uV for the phase-2 contributor. The charge that stays on CI1 is set by x1 less the virtual ground, so that voltage is now the output.
+Reading x1 instead of the voltage across CI1 counted the virtual-ground noise as well and gave 181 uV for the phase-2 contributor. The charge that stays on CI1 is set by x1 less the virtual ground.
 
-### Failure: OTA1 flicker noise
+### Failure: gate current referred as a continuous-time current
 
-The deck reads OTA1's flicker noise as 138 to 520 uV in band, far over its budget, and it sets the total. Review finding R16 finds that most of it comes from the deck's method (a noise current at the virtual ground referred as a continuous-time current), so these figures are upper bounds. The input pair is 60u/0.3u and the folding sinks are 0.5 um long, both far too small in area for 1/f noise at 500 kHz, and the fully delaying integrator does not cancel low-frequency noise at its virtual ground. The fix is larger and longer input and sink devices (the PMOS pair's 1/f noise falls with gate area), or correlated double sampling of the virtual ground. It is not done yet, so input_noise stands in the pending list with this figure.
+The deck of the first cut printed 279 uV at tt, 148 uV at ss_hot and ss_cold and 524 uV at ff_cold, set by OTA1's flicker (272, 138 and 520 uV). It took the continuous-time noise across CI1 in phase 2 and referred it by CI1/Cs1, which counts a noise current into the virtual ground, most likely the thin-oxide gate current's, as i/(2 pi f Cs1) instead of the i T/Cs1 that the sampled loop sees (review finding R16). With OTA1's voltage noise taken with its inputs held at AC and the gate current referred as a charge, the old OTA1 read 390 nV/rtHz at 1 kHz and 45 uV in band, and the redesigned one 18 uV.
 
 ## Clock generator
 
@@ -91,16 +106,16 @@ With the 7 um resistor the rppd model hit its vmax warnings during gmin and sour
 
 ## Bias generator
 
-vbn is a unit NMOS diode fed by ibias, vbp a unit PMOS diode, vbpc a 2u/1u PMOS diode and vbnc a 1u/4u NMOS diode fed by a unit PMOS source. vcmi is a unit PMOS source into a 40 kOhm rppd resistor, and vcmo is an rhigh divider of two 0.5u/60u legs.
+vbn is a unit NMOS diode (4u/0.5u, ng=2) fed by ibias and vbp a unit PMOS diode (8u/0.5u, ng=4), each at 10 uA by design. The cascode gates come from replicas: vbpc from a 16u/1u PMOS, OTA1's cascode at its current density, on a 3u/2u triode PMOS that stands in for the load's Vds, and vbnc the same way with a 16u/1u NMOS on a 1.5u/2u triode NMOS. vcmi comes from a replica of one OTA1 input device at its current density (8u/0.5u) under a 58 um rppd resistor that stands in for the tail's Vds, so vcmi is one input Vgs below that point at every corner. vcmo is an rhigh divider of two 0.5u/60u legs.
 
-| Corner | vcmi | vcmo | vbn | vbnc | vbp | vbpc |
-|---|---|---|---|---|---|---|
-| tt | 0.400 | 0.600 | 0.356 | 0.778 | 0.710 | 0.479 |
-| ss_hot | 0.394 | 0.540 | 0.374 | 0.843 | 0.577 | 0.333 |
-| ss_cold | 0.355 | 0.540 | 0.436 | 0.719 | 0.536 | 0.355 |
-| ff_cold | 0.405 | 0.660 | 0.342 | 0.701 | 0.851 | 0.639 |
+| Level (V) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| vbnc | 0.577 | 0.619 | 0.579 | 0.532 |
+| vbpc | 0.406 | 0.260 | 0.299 | 0.569 |
+| vcmi | 0.392 | 0.268 | 0.262 | 0.528 |
+| vcmo | 0.600 | 0.540 | 0.540 | 0.660 |
 
-Levels in volts, read from the `int1_settle` runs at each corner, schematic. vcmi is not yet the replica of OTA1's input pair that the architecture asks for, and at ss_cold it is only 5 mV above the 0.35 V edge of its range.
+Levels from the int1_loop_gain runs at each corner, schematic. At tt the first cut had vbnc at 0.778 V, vbpc at 0.479 V and vcmi at 0.400 V. OTA1's tail keeps 281 mV above Vdsat at ss_cold. The PMOS units carry 13.5 uA at tt and 15 uA at ff_cold instead of 10, because the vbn mirror that feeds vbp has unequal Vds, and every PMOS current in both OTAs follows (OTA2 draws 182 uA at tt against 140 uA by its ratios).
 
 ### Failure: stacked PMOS diodes at ss_cold
 
@@ -108,60 +123,111 @@ vbp and vbpc were first made by two PMOS diodes in series each, about 1.15 V aga
 
 ### Failure: vcmi from a PMOS diode
 
-A PMOS diode gave vcmi = 0.5 V at ss_cold, which left OTA1's tail with 70 mV across it. A unit current into an rppd resistor now gives 0.355 to 0.405 V over the corners.
+A PMOS diode gave vcmi = 0.5 V at ss_cold, which left OTA1's tail with 70 mV across it. A unit current into an rppd resistor then gave 0.355 to 0.405 V, only 5 mV above the 0.35 V edge at ss_cold, and it did not follow the input pair. The replica above replaces it.
 
 ### Failure: vbpc too low
 
-The first vbpc diode (1u/2u) gave 0.2 V at tt, so the PMOS cascodes were in triode and OTA1's gain was about 1.7. A 2u/1u diode gives 0.48 V.
+The first vbpc diode (1u/2u) gave 0.2 V at tt, so the PMOS cascodes were in triode and OTA1's gain was about 1.7. A 2u/1u diode gave 0.48 V, and the replica now tracks the load's saturation voltage.
+
+### Failure: cascode gates that did not track
+
+A long diode one overdrive above a unit cascode set vbnc at 0.843 V at ss_hot, which left OTA1's NMOS cascodes 0.114 V across them (review finding R18). The replicas on triode devices follow the cascode's Vgs and the saturation voltage of the device below over the corners.
 
 ## Integrator 1
 
-OTA1 is a PMOS-input folded cascode with a 240 uA tail (120 uA an input device), 80 uA loads and 200 uA sinks a side, 80 uA of which follow the CMFB island. Cascodes are 1 um long. The input gates are 12u/0.3u, the top plate goes to vcmi through an NMOS 4u/0.3u on p1e, the virtual-ground switch is an NMOS 20u/0.13u on p2e, and the DAC uses a PMOS 60u/0.13u to refp and an NMOS 20u/0.13u to refn. Reset shorts gp to gn and x1p to x1n and ties the inputs to vcmi, so CI keeps a common-mode charge of vcmo - vcmi.
+OTA1 is a PMOS-input folded cascode. The input pair is 128u/0.5u a side on a 16-unit tail (about 200 uA), the sinks are 132u/3u on a local 3 um diode with a 12u/2u pair a side on the CMFB island, the loads are 108u/2u on a local 2 um diode, and the cascodes are 1 um long (NMOS 96u, PMOS 64u). The long sinks and loads can't mirror bias_gen's 0.5 um units, so each gets a diode of its own length fed by one unit. The input switches are 12u/0.3u transmission gates, the top plate goes to vcmi through an NMOS 4u/0.3u on p1e, the virtual-ground switch is an NMOS 20u/0.13u on p2e, and the DAC uses a PMOS 60u/0.13u to refp and an NMOS 20u/0.13u to refn. The sampling capacitors have their MIM top plate on the virtual-ground side. Reset shorts gp to gn and x1p to x1n and ties the inputs to vcmi, so CI keeps a common-mode charge of vcmo - vcmi.
+
+The cell is split into sub-blocks (int1_ota, int1_branch, int1_cs, int1_ci, int1_cmfb, int1_reset), which the loop-gain, settling and noise benches instantiate, so a size change reaches every bench. Moving the sinks from 136u to 132u moved the loop-gain bench's clocked output common mode at tt from -52.3 to -22.6 mV, which shows it.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Settling to 0.1 % after a 0.33 V step (ns) | at most 12 | 5.79 | 7.73 | 6.81 | 3.40 |
-| DC gain (dB) | at least 55 | 46.0 | 33.2 | 47.1 | no value |
-| Phase margin, integrating (degrees) | at least 60 | 81.9 | 86.3 | 85.0 | no value |
-| Phase margin, holding (degrees) | at least 45 | 76.3 | 80.8 | 79.2 | no value |
-| CM phase margin, worse phase (degrees) | at least 45 | 82.8 | 94.1 | 82.4 | no value |
-| DC closure against the clocked CM (mV) | within 20 | 30.8 | 48.4 | 7.5 | no value |
+| Settling, worse of a +0.33 V and a -0.33 V step (ns) | at most 12 | SETTLE_TT | SETTLE_SH | SETTLE_SC | SETTLE_FC |
+| DC gain (dB) | at least 55 | 54.35 | withheld (50.8) | 55.11 | 56.93 |
+| Phase margin, integrating (degrees) | at least 60 | 67.9 | withheld (68.9) | 70.3 | 66.7 |
+| Phase margin, holding (degrees) | at least 45 | 76.2 | withheld (79.2) | 79.7 | 74.4 |
+| CM phase margin, worse phase (degrees) | at least 45 | 96.9 | withheld (94.8) | 95.4 | 96.9 |
+| Clocked output CM less vcmo, integrating and holding (mV) | | -22.7, -38.2 | 12.3, 21.5 | 8.7, 24.8 | -11.6, -29.9 |
+| Least Vds less Vdsat (mV) | | 85 | 73 | 68 | 94 |
+| OTA1 current (uA) | 400 budget | 354 | 325 | 292 | 393 |
 
-Runs: `signoff sim signoff/elkwave.toml int1_settle` and `int1_loop_gain` at each corner, schematic, from the cut before the last edit of the benches' save lists and prints. At ff_cold the AC operating point did not converge. OTA1 draws about 515 uA at tt against its 400 uA budget, because the tail gives 317 uA with vcmi at 0.4 V.
+Runs: `signoff sim signoff/elkwave.toml int1_settle` and `int1_loop_gain` at each corner with `--samples 0`, schematic. The loop-gain bench closes the CMFB and CI at DC with sources through 1 MOhm, set from the same deck's clocked transient, and prints no figure unless the DC common modes are within 20 mV of the clocked ones (50 mV at the inputs). It also prints Vds less Vdsat of every OTA1 device.
+
+OTA1 alone, with its inputs held at AC, reads 78.4 nV/rtHz at 1 kHz and 5.0 nV/rtHz at 1 MHz at tt and 85 C, 9.4 uV over 1 Hz to 500 kHz (against 390 nV/rtHz and 45 uV before). This is a scratch run of int1_ota alone. The noise bench, which refers it through the phase-2 network, reads 18 uV of flicker (see Input noise).
+
+### Sizing attempts for the DC gain
+
+The NMOS side sets the gain: NMOS gm/gds is 20 to 30 at these lengths, while the PMOS side gives 5 to 14 MOhm. Scratch runs of int1_ota with its integrating-phase load at ss_hot, gain and then settling at tt:
+
+| Attempt | Change | ss_hot gain (dB) | Settling (ns) |
+|---|---|---|---|
+| 1 | NMOS cascodes 64u/2u, loads 40 uA, sinks 108u/3u | 54.4 (56.8 tt, 57.0 ss_cold, 59.1 ff_cold) | 13.8 |
+| 2 | 2 um cascodes, loads at 60 uA | 53.4 | 14.0 |
+| 3 | 1 um cascodes (1.5 um: 52.7 dB, 12.4 ns; self-cascode sinks: 51.1 dB) | 51.6 | 10.8 |
+| 4 | 96u/1u cascodes, 128u inputs (this design) | 52.2, and 50.8 in the bench | 8.0 |
+
+The gain row and the settling row pull against each other through the folding node. Longer cascodes raise the output resistance but put a low pole at the fold, and settling missed 12 ns. A gain-boosted NMOS cascode, or more of the budget's current in the output branch, is the next step. int1_dc_gain stands in the pending list with 54.35 dB at tt and 50.8 dB at ss_hot.
 
 ### Failure: CMFB island and inputs undefined at start-up
 
-In the first cut the CMFB island had no DC path, so the operating point parked it near 0 V, the OTA inputs floated to 0.7 V and the tail was cut off. Tying the island to vbn and the outputs to vcmo in reset failed as well, because the OTA's current imbalance pulled the vcmo divider down to 0.18 V. Reset now ties the inputs to vcmi while the CMFB keeps running, the refresh capacitor is one unit so the island converges within about ten cycles, and the settle bench holds reset for ten cycles. The loop bench releases it after about six and a half.
+In the first cut the CMFB island had no DC path, so the operating point parked it near 0 V, the OTA inputs floated to 0.7 V and the tail was cut off. Tying the island to vbn and the outputs to vcmo in reset failed as well, because the OTA's current imbalance pulled the vcmo divider down to 0.18 V. Reset now ties the inputs to vcmi while the CMFB keeps running, the refresh capacitor is one unit so the island converges within about ten cycles, and the settle bench holds reset for ten cycles.
 
-### Failure: DC gain
+### Failure: cascodes out of saturation at ss_hot
 
-OTA1's gain is 33 to 47 dB against the 55 dB row. Longer cascodes (1 um) bought only 2 dB at tt, so the output resistance is limited by the 0.5 um sinks and loads and the 0.3 um input pair. Longer sinks, loads and tail, with matching bias units, or gain boosting, are the next step. int1_dc_gain stands in the pending list with these figures.
+The first cut gave 46.0, 33.2, 47.1 and 48.7 dB at tt, ss_hot, ss_cold and ff_cold. At ss_hot vbnc was 0.843 V, the folding nodes sat at 0.430 V under an output common mode of 0.544 V, and the NMOS cascodes had 0.114 V across them (review finding R18). The cascode gates now come from replicas of the cascodes on triode devices that stand in for the devices under them (see Bias generator), and at ss_hot the NMOS cascodes keep 95 mV above Vdsat.
+
+### Failure: long cascodes slowed settling
+
+2 um NMOS cascodes with long sinks put a low pole at the folding node, and settling reached 13.8 to 14.0 ns. 1 um cascodes, wider, and 60 uA loads bring it to 7.6 ns at tt.
+
+### Failure: clocked common mode above vcmo
+
+The clocked output common mode sat 30 to 60 mV above vcmo, because the input common mode falls about 120 mV in phase 2, which lengthens the tail's Vds and adds about 9 uA through its output conductance. The sinks and the CMFB pair were rebalanced, which leaves -38 to +25 mV over the corners, still over the 20 mV aim (int1_cmfb_offset stays pending).
+
+### Failure: loop-gain closure and gate current
+
+With fixed closure offsets the DC point could not reproduce the clocked common mode, so the bench now measures the sense and CI voltages in its own transient and sets the closure sources to them with `alter`. Through 10 MOhm the input pair's gate current (a few nA at tt) moved the inputs about 60 mV, so the closures are 1 MOhm. A flag that read 1 with the operating point failed, because missing vectors passed the check, now starts at 0.
 
 ## Integrator 2
 
-OTA2 is the same folded cascode at about 140 uA, with its CMFB sense capacitors and 75 fF of compensation on each output for the hold phase. Two of the seven sink units a side follow the CMFB island. Cs2a = 3, Cs2b = 2 and CI2 = 5 units of about 150 fF. The x1 sampling switches are 10u/0.3u transmission gates, and Cs2b's bottom plates go to refp through a PMOS or to refn through an NMOS and are shorted in phase 1.
+OTA2 is the same folded cascode at about 140 uA by its device ratios, with 75 fF of compensation on each output for the hold phase. Six of the seven sink units a side follow the CMFB island, and the sense and refresh capacitors are one Cu2 each. Cs2a = 3, Cs2b = 2 and CI2 = 5 units of about 150 fF. The x1 sampling switches are 10u/0.3u transmission gates, and Cs2b's bottom plates go to refp through a PMOS or to refn through an NMOS and are shorted in phase 1.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| DC gain (dB) | | 44.9 | 43.6 | no valid op | 45.4 |
-| Phase margin, integrating (degrees) | at least 60 | 92.2 | 94.4 | no valid op | 91.5 |
-| Phase margin, holding (degrees) | at least 45 | 66.3 | 67.2 | no valid op | 65.2 |
-| CM phase margin, worse phase (degrees) | at least 45 | 89.1 | 90.3 | no valid op | 88.3 |
-| Output CM less vcmo at the AC operating point (mV) | | 7.9 | 5.2 | -70 | 6.1 |
+| Phase margin, integrating (degrees) | at least 60 | 91.7 | 95.1 | 95.1 | 90.1 |
+| Phase margin, holding (degrees) | at least 45 | 70.8 | 72.2 | 72.2 | 68.3 |
+| CM phase margin, worse phase (degrees) | at least 45 | 73.6 | 75.0 | 72.6 | 70.7 |
+| DC gain (dB) | | 46.2 | 43.9 | 47.1 | 48.6 |
+| Unity gain, integrating and holding (MHz) | | 59, 221 | 46, 173 | 60, 214 | 80, 306 |
+| DC closure against the clocked CM, worse phase (mV) | within 20 | -8.5 | -4.2 | -8.5 | -16.1 |
+| Margin shift with the closing resistors doubled (degrees) | under 1 | 0.006 | 0.005 | 0.005 | 0.013 |
+| Least Vds less Vdsat of any OTA2 device (mV) | | 72.7 | 63.3 | 45.8 | 66.2 |
+| OTA2 current (uA) | about 150 | 182 | 164 | 145 | 201 |
 
-Runs: `signoff sim signoff/elkwave.toml int2_loop_gain` at each corner, schematic, with bench biases. The loop is broken at the OTA inputs and the CMFB node and probed by Middlebrook's method.
+Runs: `signoff sim signoff/elkwave.toml int2_loop_gain --corner CORNER --samples 0`, schematic, with the real bias_gen. The loop is broken at the OTA inputs and the CMFB node by two Middlebrook probes (hold and integrating), each switched on with `alter` for its own AC run. 10 MOhm resistors across CI2 and across the sense pair close the DC point, with the inputs at vcmi and the CMFB node at the level that the refresh capacitors keep. A clocked copy of the whole cell, driven through its ports, gives the steady state that the DC point must match. The bench prints no figure unless the DC point is within 20 mV of the clocked common mode in both phases, the clocked state drifts less than 2 mV and the inputs are within 50 mV of vcmi. It also prints Vds less Vdsat of every OTA2 device. OTA2 draws more than its ratios give because bias_gen's PMOS units carry 13.5 uA at tt and 15 uA at ff_cold instead of 10 (budget_power stays pending).
 
 ### Failure: a clocked copy of int2 in the AC bench
 
-The first bench held a clocked copy of the whole cell, whose virtual grounds and CMFB node see only capacitors at DC, and the operating point did not converge in ten minutes. The copy is now held in reset and closed at DC by resistors on its inner nodes, and tt runs in 8 s.
+The first bench held a clocked copy of the whole cell, whose virtual grounds and CMFB node see only capacitors at DC, and the operating point did not converge in ten minutes. A reset-held copy with resistors on its inner nodes followed, but it had tied the CMFB node straight to vbn, which left the output common mode with no feedback (509 mV at tt and -43 mV at ss_cold). With its closure mended it agreed with the hold probe within 0.02 mV, and it was then removed, because together with the clocked copy it broke the ss_cold operating point and the clocked copy covers the cell in reset.
+
+### Failure: output common-mode offset
+
+With two of the seven sink units on the CMFB control, the static error was the sinks' current shortfall over the gm of two units, 29 to 54 mV above vcmo. bias_gen's PMOS units run about 35 % over 10 uA, which widens it. Six of the seven units on the control bring it to 15 to 25 mV.
+
+### Failure: wrong DC closure
+
+The first closure placed the OTA inputs at vcmi plus the output's common-mode error, while the clocked circuit returns them to vcmi every cycle, and at 1 GOhm about 10 pA of gate current moved them by 30 mV. The inputs are now closed to vcmi through 10 MOhm.
+
+### Failure: hold-phase common mode
+
+The clocked common mode sat 26 mV above the DC point in the hold phase at tt, because the refresh switches' charge landed on 58 fF sense capacitors. One-Cu2 sense capacitors bring it to 8.5 mV.
 
 ### Failure: ss_cold operating point
 
-At ss_cold gmin and source stepping fail in the AC setups, and ngspice falls back to an unsettled transient operating point (tail across 52 mV). Figures from that point would be false, so the bench prints none when its operating point is not valid, and the rows stand in the pending list.
+At ss_cold gmin and source stepping failed with all the copies in one deck, and ngspice fell back to a pseudo-transient point that the 10 MOhm closures had not settled (inputs 137 mV off vcmi, margins 9 degrees apart between closure values). The clocked copy now starts in phase 1, its floating nodes have 1 TOhm closures and `itl1=2000` is set. Its transient runs 2 us, because at 1.5 us the common mode still drifted 3.8 mV at ss_cold.
 
 ### Failure: OTA2 gain
 
-The first cut with 0.5 um cascodes gave 40.6 dB at tt, more cascode headroom 43.1 dB and 1 um cascodes 45.1 dB, against a 60 dB budget (int2 has no gain row).
+The first cut with 0.5 um cascodes gave 40.6 dB at tt, more cascode headroom 43.1 dB and 1 um cascodes 45.1 dB, against a 60 dB budget (int2 has no gain row). It is now 43.9 to 48.6 dB.
 
 ## Comparator
 
@@ -245,6 +311,28 @@ At ss_hot the row misses. OTA2's tail creeps by 2 to 4 % for about 60 cycles aft
 ### Failure: ibias above the rail during the ramp
 
 The first startup deck fed ibias from a 10 uA ideal source while the supply was still at 0 V, so the operating point put ibias at 5.5 V. The source now ramps with the supply, as an off-chip reference on the same supply would.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench at four crossings of the specification's ranges, outside CI, through `sweeps/crossings.toml`, which adds these corners to the sign-off configuration: ss_cold_hv (ss, 1.32 V, -40 C, wcs passives), ff_hot_lv (ff, 1.08 V, 85 C, bcs), ss_hot_bcs (ss, 1.08 V, 85 C, bcs passives against slow MOS) and ff_cold_wcs (ff, 1.32 V, -40 C, wcs passives against fast MOS). The noise bench takes each corner at 85 C, as its row does.
+
+| Figure | Limit | ss_cold_hv | ff_hot_lv | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|
+| int1 settling (ns) | at most 12 | 7.69 | 7.93 | 8.83 | 6.72 |
+| int1 DC gain (dB) | at least 55 | 56.41 | 51.91 | 51.50 | 56.70 |
+| int1 phase margin, integrating (degrees) | at least 60 | 69.3 | 65.8 | 66.7 | 68.5 |
+| int1 phase margin, holding (degrees) | at least 45 | 78.0 | 74.6 | 76.5 | 76.1 |
+| int1 CM phase margin (degrees) | at least 45 | 94.7 | 92.9 | 92.6 | 94.9 |
+| int2 phase margin, integrating (degrees) | at least 60 | 92.7 | 91.3 | 94.1 | 90.9 |
+| int2 phase margin, holding (degrees) | at least 45 | 71.6 | 70.1 | 70.5 | 70.2 |
+| int2 CM phase margin (degrees) | at least 45 | 72.0 | 76.3 | 76.2 | 69.9 |
+| Comparator resolve time (ns) | at most 5 | 0.774 | 0.785 | 1.352 | 0.502 |
+| Gap between phases (ns) | 0.5 to 1.5 | 0.799 | 0.785 | 1.179 | 0.603 |
+| Early lead, least (ns) | 0.2 to 0.5 | 0.323 | 0.263 | 0.345 | 0.278 |
+| Start-up after the supply ramp (us) | at most 2 | 0.310 | 0.279 | 0.217 | 0.404 |
+| Input noise at 85 C (uV) | at most 60 | 65.5 | 74.8 | 74.6 | 66.0 |
+
+Runs: `signoff sim sweeps/crossings.toml BENCH --corner CORNER --samples 0` for each bench and corner, schematic, on the tree with the redesigned OTA1 and OTA2 and before int1 took its layout key. Every block works at every crossing. The misses are the two rows that already stand in the pending list: OTA1's DC gain when hot (51.5 and 51.9 dB, as at ss_hot) and the input noise. No new row was needed.
 
 ## CI run
 
