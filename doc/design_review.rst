@@ -66,7 +66,7 @@ These are the faults found in the Elkwave plan before any circuit was simulated,
      - The CPU time of the whole-loop transients was estimated, not measured, and could bring the slowest run near signoff's time-out.
      - risks a time-out
      - Each loop run is measured at tt and ss_cold, kept under 15 min, and the bench's minutes are set from it.
-     - Done: the loop bench's run time in ``doc/design-notes.md``, CI's wall time in its log.
+     - Measured, and over the aim: with int1 extracted each loop run takes about 20 min with eight runs sharing eight cores (7 min on the schematic), the bench's ``minutes`` is 45, and CI's wall time is in ``doc/design-notes.md`` (pending as ci_time).
    * - R12
      - dout holds for only 1 ns after the next rising edge of clk, but a single 15 ns input delay on din sets both the latest and the earliest arrival. With 1.2 ns of clock latency in the decimator, new data at 1.1 ns would break hold while the timing tool reports about 14 ns of slack.
      - risks the decimator's hold rows

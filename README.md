@@ -14,35 +14,39 @@ Elkwave is a second-order, single-bit, switched-capacitor delta-sigma modulator 
 
 ## Results
 
-The whole circuit runs as a first cut on transistors at every corner. Every figure below is from the schematic (kit device models, estimated wire loads, no layout), from the run of `make test` (`signoff run signoff/elkwave.toml`) on a clean clone of this tree, except the DC gain, which that run withholds. Rows not met are listed in `signoff/pending` with their best figure.
+The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. The figures below are from the run of `make test` on a clean clone of this tree (see the design notes, CI run), except the start-up figures, which are from single-corner runs on the schematic before integrator 1 took its layout (that bench can't yet run on the extracted cell), and the DC gain and phase margins, which are from single-corner runs of `int1_loop_gain` on the final deck. Integrator 1 is extracted from its layout wherever it appears (loop, settling); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Ones density, 0.25 V DC, 256 cycles | 0.73 to 0.77 | 0.750 | 0.746 | 0.750 | 0.750 |
-| Ones density, five mismatch samples | 0.73 to 0.77 | 0.750 to 0.754 | | | |
-| Supply power (mW) | at most 1.5 at tt | 1.063 | 0.834 | 0.754 | 1.325 |
-| Latest dout edge after clk (ns) | at most 10 | 2.117 | 3.315 | 3.590 | 1.402 |
-| Earliest dout edge after clk (ns) | at least 1 | 1.881 | 2.903 | 2.956 | 1.277 |
-| Start-up after the supply ramp (us) | at most 2 | 0.28 | 3.84 | 1.69 | 0.12 |
-| int1 settling, 0.33 V step (ns) | at most 12 | 5.79 | 7.73 | 6.81 | 3.40 |
-| int1 DC gain, earlier runs (dB) | at least 55 | 46.0 | 33.2 | 47.1 | no AC operating point |
-| Input noise, 0 to 500 kHz at 85 C, as the deck prints it (uVrms) | at most 60 | 279 | 148 | 148 | 524 |
-| Comparator resolve time, 1 mV (ns) | at most 5 | 0.687 | 1.175 | 1.429 | 0.440 |
-| Gap between phases (ns) | 0.5 to 1.5 | 0.782 | 1.202 | 1.222 | 0.542 |
-| Early-phase lead, least and most (ns) | 0.2 to 0.5 | 0.287, 0.288 | 0.400, 0.403 | 0.426, 0.428 | 0.218, 0.219 |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| Ones density, 0.25 V DC, 256 cycles | 0.73 to 0.77 | 0.750 | 0.750 | 0.754 | 0.750 | extracted int1 |
+| Ones density, five mismatch samples | 0.73 to 0.77 | 0.750 in all five | | | | extracted int1 |
+| Supply power (mW) | at most 1.5 at tt | 0.894 | 0.718 | 0.654 | 1.099 | extracted int1 |
+| Latest dout edge after clk (ns) | at most 10 | 2.228 | 3.657 | 3.679 | 1.601 | extracted int1 |
+| Earliest dout edge after clk (ns) | at least 1 | 2.011 | 3.093 | 3.139 | 1.368 | extracted int1 |
+| int1 settling, both step polarities (ns) | at most 12 | 9.54 | 11.89 | 10.97 | 8.67 | extracted |
+| int1 DC gain (dB) | at least 55 | 54.35 | withheld | 55.11 | 56.93 | schematic |
+| int1 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 67.9, 76.2, 96.9 | withheld | 70.3, 79.7, 95.4 | 66.7, 74.4, 96.9 | schematic |
+| int2 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 91.7, 70.8, 73.6 | 95.1, 72.2, 75.0 | 95.1, 72.2, 72.6 | 90.1, 68.3, 70.7 | schematic |
+| Input noise, 0 to 500 kHz at 85 C (uVrms) | at most 60 | 67.1 | 65.2 | 65.2 | 70.6 | schematic estimate |
+| Start-up after the supply ramp (us) | at most 2 | 0.279 | 0.248 | 0.654 | 0.373 | schematic |
+| Comparator resolve time, 1 mV (ns) | at most 5 | 0.788 | 1.352 | 1.616 | 0.502 | schematic |
+| Gap between phases (ns) | 0.5 to 1.5 | 0.803 | 1.236 | 1.256 | 0.556 | schematic |
+| Early-phase lead, least and most (ns) | 0.2 to 0.5 | 0.294, 0.294 | 0.411, 0.413 | 0.436, 0.439 | 0.222, 0.222 | schematic |
 
-The DC gain figures are from earlier runs of `int1_loop_gain` on the same int1 cell, before the deck learned to withhold figures from an invalid operating point. The noise deck refers a noise current at int1's virtual ground as a continuous-time current, which the sampled loop does not see, so its figures overstate the noise. The review estimates the true figure near 70 uV, still over the row (finding R16). `doc/design-notes.md` gives the rest of the figures and the failures met, and `doc/design_review.rst` the review findings and their tests.
+At ss_hot the int1 loop-gain bench withholds its figures, because its DC operating point's output common mode is 21.3 mV from the clocked one against its 20 mV gate. The last run it accepted gave 50.8 dB. Integrator 1's layout is 318.2 x 177.6 um (56,527 um2) and passes DRC and LVS (`signoff/int1.toml`). `doc/design-notes.md` gives the rest of the figures, the crossings and the failures met, and `doc/design_review.rst` the review findings and their tests.
+
+![Integrator 1 layout](doc/int1_layout.png)
 
 ## Quick start
 
-The first command runs the whole modulator on transistors at typical and prints its ones density (`ones_density`) and supply power (`power_mw`), in about nine minutes on one core. The second runs the tests that CI runs: the sign-off of every configuration in `signoff/`, then the pending list.
+The first command draws integrator 1, then runs the whole modulator on transistors at typical, with integrator 1 extracted, and prints its ones density (`ones_density`) and supply power (`power_mw`), in about 20 minutes on one core. The second runs the tests that CI runs: the sign-off of every configuration in `signoff/` (`elkwave.toml` for the whole circuit, `int1.toml` for integrator 1's layout), then the pending list.
 
 ```
 make typical
 make test
 ```
 
-Both install the Debian packages they need (tcl, tcllib) when they are missing. The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and tclsh. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, with its reason.
+Both install the Debian packages they need (tcl, tcllib) when they are missing. The project needs these tools on the machine: `signoff` (the sign-off command, which also runs KLayout's DRC, Magic and netgen), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE` for the layout script, GNU make and tclsh. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, with its reason.
 
 ## Ports
 
@@ -62,6 +66,8 @@ Both install the Debian packages they need (tcl, tcllib) when they are missing. 
 |---|---|
 | `cells/` | one SPICE subcircuit a block: `int1`, `int2`, `comparator`, `clock_gen`, `bias_gen`, and the top `elkwave` |
 | `benches/` | ngspice decks, one a figure group |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the KLayout script that draws integrator 1, and its renderer |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `sweeps/` | the crossings configuration, run by `make crossings` |
 | `tests/` | planted faults and test cases |
-| `doc/` | design review, design notes |
+| `doc/` | design review, design notes, layout picture |

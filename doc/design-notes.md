@@ -55,8 +55,9 @@ We draw three conclusions for the switches and the OTAs.
 | int2 sampling (Cs2a kT/C and OTA1 in hold) | | 6.6 | 6.1 | 6.1 | 6.2 |
 | int2 integrating (its kT/C and OTA2) | | 11.0 | 10.7 | 10.7 | 11.2 |
 | Total | 60 | 70.1 | 65.2 | 65.2 | 71.4 |
+| Total in the CI run of this tree | 60 | 67.1 | 65.2 | 65.2 | 70.6 |
 
-Runs: `signoff sim signoff/elkwave.toml noise --corner CORNER --samples 0 --at temp=85`, schematic, with the redesigned OTA1 and OTA2 (ss_hot and ss_cold are the same case at 85 C). The contributors add in quadrature. The sampling kT/C agrees with 2kT/Cs1/32 (24.9 uV at 85 C). OTA1 alone with its inputs held at AC reads 157 nV/rtHz at 1 kHz and 8.8 nV/rtHz at 16 MHz in this deck at tt. The gate current is 7.3 fA/rtHz at 1 kHz and under 1 uV in band, so it is negligible.
+Runs: `signoff sim signoff/elkwave.toml noise --corner CORNER --samples 0 --at temp=85`, schematic, with the redesigned OTA1 and OTA2 before the last bias_gen and comparator edits (ss_hot and ss_cold are the same case at 85 C). The last line is the total from the CI run of the final tree. The contributors add in quadrature. The sampling kT/C agrees with 2kT/Cs1/32 (24.9 uV at 85 C). OTA1 alone with its inputs held at AC reads 157 nV/rtHz at 1 kHz and 8.8 nV/rtHz at 16 MHz in this deck at tt. The gate current is 7.3 fA/rtHz at 1 kHz and under 1 uV in band, so it is negligible.
 
 The row misses by 9 to 19 %. The phase-2 network is 56 to 62 uV against the 33 uV given to OTA1's thermal noise, while the flicker is now 18 uV. The deck can't split phase 2 between OTA1 and the switches: a series source at the virtual ground keeps its gain far above the OTA's bandwidth, so each attempt at a split gave a share larger than the whole. Not included are the white noise that OTA1's input capacitance carries from the hold phase into phase 2, and any correlation between the two phases' flicker. input_noise stands in the pending list with 65.2 uV.
 
@@ -78,15 +79,15 @@ The phases come from a cross-coupled NAND pair whose feedback waits for the othe
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Gap between phases (ns) | 0.5 to 1.5 | 0.782 | 1.202 | 1.222 | 0.542 |
-| Early lead, least (ns) | at least 0.2 | 0.287 | 0.400 | 0.426 | 0.218 |
-| Early lead, most (ns) | at most 0.5 | 0.288 | 0.403 | 0.428 | 0.219 |
+| Gap between phases (ns) | 0.5 to 1.5 | 0.803 | 1.236 | 1.256 | 0.556 |
+| Early lead, least (ns) | at least 0.2 | 0.294 | 0.411 | 0.436 | 0.222 |
+| Early lead, most (ns) | at most 0.5 | 0.294 | 0.413 | 0.439 | 0.222 |
 | Slowest phase edge, 10 to 90 % (ns) | | 0.098 | 0.150 | 0.142 | 0.068 |
 | rsts release after the falling clk edge (ns) | | 0.418 | 0.638 | 0.655 | 0.284 |
 | DAC select glitches | 0 | 0 | 0 | 0 | 0 |
 | Supply power (uW) | | 294 | 234 | 234 | 362 |
 
-Runs: `signoff sim signoff/elkwave.toml clock_phases --corner CORNER`, schematic. The margins at ff_cold are thin (0.04 ns on the gap, 0.018 ns on the lead). Clock power is twice the 100 uA budget because 12 lines of 0.4 pF at 32 MHz take about 221 uW at tt on their own. The bench sets the state with clk low by `.nodeset`, because the operating point failed at ss_cold without it.
+Runs: the gap and lead rows from the CI run of this tree, with estimated wire loads inside the cell (1 to 5 fF a net), the rest from `signoff sim signoff/elkwave.toml clock_phases --corner CORNER` before the wire loads, schematic. The margins at ff_cold are thin (0.056 ns on the gap, 0.022 ns on the lead). Clock power is twice the 100 uA budget because 12 lines of 0.4 pF at 32 MHz take about 221 uW at tt on their own. The bench sets the state with clk low by `.nodeset`, because the operating point failed at ss_cold without it.
 
 ### Failure: gap and lead too short at tt
 
@@ -141,7 +142,7 @@ The cell is split into sub-blocks (int1_ota, int1_branch, int1_cs, int1_ci, int1
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Settling, worse of a +0.33 V and a -0.33 V step (ns) | at most 12 | SETTLE_TT | SETTLE_SH | SETTLE_SC | SETTLE_FC |
+| Settling, worse of a +0.33 V and a -0.33 V step, extracted (ns) | at most 12 | 9.54 | 11.89 | 10.97 | 8.67 |
 | DC gain (dB) | at least 55 | 54.35 | withheld (50.8) | 55.11 | 56.93 |
 | Phase margin, integrating (degrees) | at least 60 | 67.9 | withheld (68.9) | 70.3 | 66.7 |
 | Phase margin, holding (degrees) | at least 45 | 76.2 | withheld (79.2) | 79.7 | 74.4 |
@@ -150,7 +151,7 @@ The cell is split into sub-blocks (int1_ota, int1_branch, int1_cs, int1_ci, int1
 | Least Vds less Vdsat (mV) | | 85 | 73 | 68 | 94 |
 | OTA1 current (uA) | 400 budget | 354 | 325 | 292 | 393 |
 
-Runs: `signoff sim signoff/elkwave.toml int1_settle` and `int1_loop_gain` at each corner with `--samples 0`, schematic. The loop-gain bench closes the CMFB and CI at DC with sources through 1 MOhm, set from the same deck's clocked transient, and prints no figure unless the DC common modes are within 20 mV of the clocked ones (50 mV at the inputs). It also prints Vds less Vdsat of every OTA1 device.
+Runs: settling from the CI run of this tree with int1 extracted (the schematic gives 7.59 ns at tt), the rest from `signoff sim signoff/elkwave.toml int1_loop_gain --corner CORNER --samples 0`, schematic sub-blocks, on the final cell and deck except the bracketed ss_hot figures, which are from the last run the bench accepted (sinks 136u, sense closure 10 MOhm). At ss_hot the final deck withholds its figures because the DC closure's output common mode is 21.3 mV from the clocked one, against its 20 mV gate, and CI gave the same. The loop-gain bench closes the CMFB and CI at DC with sources through 1 MOhm, set from the same deck's clocked transient, and prints no figure unless the DC common modes are within 20 mV of the clocked ones (50 mV at the inputs). It also prints Vds less Vdsat of every OTA1 device.
 
 OTA1 alone, with its inputs held at AC, reads 78.4 nV/rtHz at 1 kHz and 5.0 nV/rtHz at 1 MHz at tt and 85 C, 9.4 uV over 1 Hz to 500 kHz (against 390 nV/rtHz and 45 uV before). This is a scratch run of int1_ota alone. The noise bench, which refers it through the phase-2 network, reads 18 uV of flicker (see Input noise).
 
@@ -186,6 +187,57 @@ The clocked output common mode sat 30 to 60 mV above vcmo, because the input com
 ### Failure: loop-gain closure and gate current
 
 With fixed closure offsets the DC point could not reproduce the clocked common mode, so the bench now measures the sense and CI voltages in its own transient and sets the closure sources to them with `alter`. Through 10 MOhm the input pair's gate current (a few nA at tt) moved the inputs about 60 mV, so the closures are 1 MOhm. A flag that read 1 with the operating point failed, because missing vectors passed the check, now starts at 0.
+
+## Integrator 1 layout
+
+`layout/int1.py` draws int1 with the kit's KLayout device cells (library SG13_dev), one PCell at a time. It reads and flattens `cells/int1.spice` when it runs and draws every device at the netlist's w, l and ng, so a size change reaches the layout, and it stops with an error that names any device of its plan missing from the netlist, or any netlist MOS it does not place. `make layout` writes `build/layout/int1.gds`, which is never committed, and `$PYTHON_EXE layout/render.py build/layout/int1.gds doc/int1_layout.png 480` renders the picture.
+
+- Devices stand in rows in a fixed order, switch rows at the top, then loads, PMOS cascodes, NMOS cascodes, sinks, the input pair and the tail. Devices longer than 32 um are split into segments with a tie between them, so every finger is within 20 um of a tie. LVS merges the segments back.
+- The input pair is interdigitated (ABBA) with a dummy at each end, in its own NWell tied to the tail.
+- The capacitors form a 6 x 6 common-centroid array beside the device rows: CI1 of both sides as a checkerboard, Cs1 about the centre, the CMFB sense capacitors in the column nearest the trunks and the refresh capacitors in the corners, with a ring of 28 dummy units on vss. Alternate rows turn their stubs, so a channel carries either top plates (TopMetal1) or bottom plates (Metal5).
+- Routing goes by computed pin positions: Metal3 stubs to Metal4 tracks in a channel under each row, and Metal3 trunks. The sensitive nets (virtual grounds, outputs, folding nodes, sampling plates, CMFB nodes) get an empty track on each side, keep the p and n sides apart, and have their trunks between the array and the rows.
+- Every port of int1 is labelled on Metal3 in the top cell.
+
+The layout is 318.2 x 177.6 um (56,527 um2). DRC in the kit's KLayout deck finds 0 errors (density and antenna rules are not run), and LVS matches. `signoff run signoff/int1.toml` ended in SIGNOFF PASS (6 checks passed, lef, rebuilt and goals not applicable), with the planted layout fault caught by LVS.
+
+| Settling, extracted (ns) | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Worse of both polarities | at most 12 | 9.54 | 11.89 | 10.97 | 8.67 |
+
+Run: `signoff run signoff/int1.toml -j 2`, extracted (Magic, capacitance only). The schematic gives 7.59 ns at tt, so the layout costs about 2 ns, and ss_hot keeps only 0.11 ns of margin.
+
+| Wiring capacitance (fF) | First layout | Final |
+|---|---|---|
+| gp, gn | 150.5, 147.3 | 126.4, 133.2 |
+| x1p, x1n | 195.6, 190.1 | 138.1, 155.6 |
+| Folding nodes fp, fn | 140.6, 135.9 | 81.9, 87.6 |
+| Load nodes sp, sn | 61.8, 64.5 | 39.4, 46.8 |
+| Tail | 132.5 | 102.4 |
+| x1p to x1n | 14.1 | 12.4 |
+| gp to gn | 13.8 | 11.3 |
+| All wiring | 2406 | 2029 |
+
+From `signoff extract signoff/int1.toml int1`, first and final layouts of the present cell.
+
+### Failure: settling slowed by the layout's own coupling
+
+In the first layout neighbouring tracks and trunks gave 114 fF between x1p and x1n and 385 fF in all on x1p, and on the first-cut cell the row missed at ss_hot and ss_cold (11.21, 13.59, 12.06 and 7.47 ns). Sensitive nets now get an empty track on each side, the p and n groups are kept apart, and their trunks are nearest the devices. On the redesigned OTA1 the first layout still gave 12.67 ns at tt and 13.36 ns at ss_hot. Moving the array beside the rows, sharing bars across the segments of one device and keeping the trunk order apart from the channel order brought it to the figures above.
+
+### Failure: trunk order coupled the two sides
+
+Reordering the trunks also reordered the tracks in each channel, and x1p to x1n rose to 25.7 fF and gp to gn to 20.6 fF. The trunks now have an order of their own.
+
+### Failure: tighter array pitch coupled the plates
+
+An 11 um array pitch raised x1p to x1n to 18 fF through neighbouring Metal5 plates. The pitch is back at 12 um (12.4 fF).
+
+### Failure: DRC on the first drawing
+
+A one-finger device's gate strap of 0.26 x 0.30 um broke the Metal1 minimum area (M1.d, 19 hits), and 44 um segments left PMOS fingers more than 20 um from a tie (LU.a, 6 hits). The strap is 0.4 um wide and segments are at most 32 um.
+
+### Failure: a resized cell broke the script
+
+New bias devices in int1_ota and an input pair of 32 fingers stopped the script, and a script that crashes can't catch a fault. The plan names every device, and the pair's pattern takes the even divisor of ng nearest 6.
 
 ## Integrator 2
 
@@ -235,12 +287,13 @@ The StrongARM fires on the rising edge of p1 through a tail stack of two devices
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Resolve time for 1 mV, p1 to y (ns) | 0.687 | 1.175 | 1.429 | 0.440 |
+| Resolve time for 1 mV, p1 to y, with wire loads (ns) | 0.788 | 1.352 | 1.616 | 0.502 |
+| Resolve time for 1 mV, p1 to y, without (ns) | 0.687 | 1.175 | 1.429 | 0.440 |
 | p1 to dout (ns) | 0.711 | 1.212 | 1.464 | 0.455 |
 | Kickback on x2 (mV) | 4.0 | 2.9 | 2.6 | 4.9 |
 | Supply current (uA) | 4.06 | 3.51 | 3.32 | 4.67 |
 
-Runs: `signoff sim signoff/elkwave.toml comparator_resolve --corner CORNER`, schematic, with the enable in place. No decision was wrong at any corner. The enable device costs 0.03 ns of resolve time at tt and 0.04 ns at ss_cold.
+Runs: the CI run of this tree for the first row, with estimated wire loads on the latch and StrongARM nodes (1 to 2 fF each), and `signoff sim signoff/elkwave.toml comparator_resolve --corner CORNER` before the wire loads for the others, schematic, with the enable in place. No decision was wrong at any corner. The enable device costs 0.03 ns of resolve time at tt and 0.04 ns at ss_cold.
 
 ### Failure: a decision taken during reset survived it
 
@@ -248,22 +301,22 @@ rsts is released 0.3 to 0.65 ns after the falling clk edge, while p1 is still hi
 
 ## Whole loop
 
-The whole modulator on schematics, 0.25 V differential DC input, 256 cycles from reset. dout is read 20 ns after each rising clk edge, and each dout edge is timed against that clk edge.
+The whole modulator on transistors with integrator 1 extracted from its layout and the other blocks on their schematics, 0.25 V differential DC input, 256 cycles from reset. dout is read 20 ns after each rising clk edge, and each dout edge is timed against that clk edge.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Ones of 256 | | 192 | 191 | 192 | 192 |
-| Ones density | 0.73 to 0.77 | 0.750 | 0.746 | 0.750 | 0.750 |
-| Supply power (mW) | at most 1.5 at tt | 1.063 | 0.834 | 0.754 | 1.325 |
-| Latest dout edge after clk (ns) | at most 10 | 2.117 | 3.315 | 3.590 | 1.402 |
-| Earliest dout edge after clk (ns) | at least 1 | 1.881 | 2.903 | 2.956 | 1.277 |
-| OTA1 input common mode at the first decision (mV) | | 292.6 | 235.9 | 234.6 | 340.5 |
-| OTA1 input common mode over the run, spikes included (mV) | | 222 to 468 | 173 to 454 | 147 to 416 | 256 to 498 |
-| CPU time on one thread (s) | | about 500 | 510 | 575 | 544 |
+| Ones of 256 | | 192 | 192 | 193 | 192 |
+| Ones density | 0.73 to 0.77 | 0.750 | 0.750 | 0.754 | 0.750 |
+| Supply power (mW) | at most 1.5 at tt | 0.894 | 0.718 | 0.654 | 1.099 |
+| Latest dout edge after clk (ns) | at most 10 | 2.228 | 3.657 | 3.679 | 1.601 |
+| Earliest dout edge after clk (ns) | at least 1 | 2.011 | 3.093 | 3.139 | 1.368 |
+| OTA1 input common mode at the first decision (mV) | | 357.9 | 218.3 | 235.3 | 483.4 |
+| OTA1 input common mode over the run, spikes included (mV) | | 267 to 443 | 144 to 317 | 140 to 311 | 383 to 584 |
+| Wall time, eight runs sharing eight cores (min) | | about 19 | 19 | 20 | 20 |
 
-Runs: `signoff sim signoff/elkwave.toml loop --corner CORNER --samples 0` for ss_hot, ss_cold and ff_cold, and `signoff sim signoff/elkwave.toml loop --corner tt` for tt and its five mismatch samples, schematic, each ngspice run on one thread with four to seven runs sharing the machine. The tt CPU time is the average of its six runs, which ran side by side. The five mismatch samples at tt gave 192 or 193 ones (0.750 to 0.754), 0.99 to 1.07 mW, and dout edges from 1.85 to 2.11 ns after clk.
+Run: the CI run of this tree (see CI run), extracted int1. The five mismatch samples at tt gave 192 ones each (0.750), 0.858 to 0.944 mW, and dout edges from 1.99 to 2.49 ns after clk. The same deck on the schematic gave 192 ones at every corner and 0.880 mW at tt, in about 7 minutes a run (`signoff sim signoff/elkwave.toml loop --corner CORNER --samples 0` before int1 took its layout key), and one extracted tt run of an earlier layout gave 193 ones and 0.892 mW in 19.5 minutes.
 
-The loop bench's `minutes` is 20, about twice its slowest run (ss_cold). The hold figure binds at ff_cold, 0.28 ns over the row. OTA1's input common mode sits 65 to 160 mV under vcmi (vcmi levels under Bias generator) at the first decision, and its range over the run reaches 147 mV at ss_cold, which the OTA1 redesign has to take into account.
+The loop bench's `minutes` is 45, a little over twice its slowest run. With int1 extracted the loop takes about three times as long as on the schematic, which is over the 15-minute aim of the design review's CPU budget (R11), so CI runs past its 30-minute aim (pending as ci_time). OTA1's input common mode over the run reaches 122 to 145 mV under vcmi at its low end, from the charge of the virtual-ground switches, and no row bounds it yet (R19, pending as int1_input_cm_bound).
 
 We checked the count once against the waveform. The tt run without the shunt (below), with the first comparator, also wrote dout out at every time point, and a short Tcl script outside the project read it at the same 256 instants with linear interpolation. It counted 191 ones, as the bench printed for that run.
 
@@ -299,14 +352,18 @@ The supply ramps from 0 to its corner value in 1 us with the clock running and r
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Settling after the ramp (us) | at most 2 | 0.28 | 3.84 | 1.69 | 0.12 |
-| CPU time on one thread (s) | | 248 | 282 | 232 | 291 |
+| Settling after the ramp, schematic (us) | at most 2 | 0.279 | 0.248 | 0.654 | 0.373 |
+| Settling after the ramp, first cut (us) | at most 2 | 0.28 | 3.84 | 1.69 | 0.12 |
 
-Runs: `signoff sim signoff/elkwave.toml startup --corner CORNER`, schematic, and for the settling at ss_cold the CI run below. The ss_cold CPU time is from a run with the first comparator and an ibias source that did not ramp, which settled in 1.72 us. The bench's `minutes` is 10.
+Runs: `signoff sim signoff/elkwave.toml startup --corner CORNER --samples 0`, schematic, with the redesigned OTA1, OTA2 and bias generator and before int1 took its layout key. The first-cut row is from the previous CI run. The crossings gave 0.22 to 0.40 us (see Crossings). With int1 extracted the deck can't run (below), so the row stands in the pending list.
 
-### Failure: OTA1's tail current moves with the signal at ss_hot
+### Failure: the deck can't read OTA1's tail in the extracted int1
 
-At ss_hot the row misses. OTA2's tail creeps by 2 to 4 % for about 60 cycles after reset, and after that OTA1's tail dips 2.5 % below its final value at irregular intervals of 4 to 12 cycles, until the end of the run, as a quantity that follows the signal would. The most likely cause is OTA1's input common mode, which moves with the charge that each cycle brings, with a tail that has little headroom at ss_hot. This is the same cause as the input common-mode finding of the review, and the fix belongs to the OTA1 redesign (a vcmi replica and more tail headroom). The row stands in the pending list with 3.84 us.
+The deck reads OTA1's tail current as `@n.xdut.xint1.xota.xtail.nsg13_lv_pmos[ids]`. The extracted int1 is flat and its devices are renumbered, so in the CI run every corner stopped with 'no such vector as tail1' and signoff voided the runs. The deck needs a quantity that the extracted cell keeps, such as a labelled net, to judge OTA1's bias. This is not mended yet.
+
+### Failure: OTA1's tail current moved with the signal at ss_hot
+
+With the first-cut OTA1 the row missed at ss_hot. OTA2's tail crept by 2 to 4 % for about 60 cycles after reset, and after that OTA1's tail dipped 2.5 % below its final value at irregular intervals of 4 to 12 cycles until the end of the run, as a quantity that follows the signal would. The cause was OTA1's input common mode, which moves with the charge that each cycle brings, on a tail with little headroom at ss_hot. With vcmi from the input-pair replica the tail keeps 281 mV above Vdsat at ss_cold, and ss_hot settles in 0.248 us.
 
 ### Failure: ibias above the rail during the ramp
 
@@ -336,4 +393,6 @@ Runs: `signoff sim sweeps/crossings.toml BENCH --corner CORNER --samples 0` for 
 
 ## CI run
 
-`bash .ci/run` on a clean clone with an empty HOME and 8 cores took 18 minutes of wall time (114 minutes of CPU) and ended in SIGNOFF OPEN. Its loop, start-up, comparator, clock and settling figures equal the single-corner runs above, except start-up at ss_cold (1.69 us). The noise deck printed 279 uV at tt, 148 uV at ss_hot and ss_cold and 524 uV at ff_cold, all at 85 C. The flicker contributor sets each of them (272, 138 and 520 uV), and it is the contributor that the deck refers wrongly (review finding R16). The planted comparator fault was caught.
+`bash .ci/run` on a clean clone of commit afd54ba, with an empty HOME and 8 cores, built the layout, then ran `signoff run` on both configurations. `signoff/elkwave.toml` took 40 minutes of wall time, most of it the nine whole-loop runs with int1 extracted (about 20 minutes each, eight at a time), and ended in SIGNOFF FAIL. Every failing row stood in the pending list except start-up, whose deck stopped at every corner with 'no such vector as tail1' (see Start-up). That row has since been added to the pending list with its reason, and nothing else changed in the tree apart from documents, but the whole CI run has not been repeated on the final tree. The planted comparator fault was caught. `signoff/int1.toml` then passed DRC (0 errors), LVS and pex, met int1_settling at every corner on the extracted layout (9.54, 11.89, 10.97 and 8.67 ns), caught the planted layout fault by LVS, and ended in SIGNOFF PASS with int1.area_um2 = 56,527 and int1.wiring_fF = 2029. The whole `.ci/run` took 50 minutes of wall time and 319 minutes of CPU, and exited non-zero because of the elkwave verdict.
+
+The figures of this run are the ones quoted in the README and in the sections above that name the CI run. CI now runs well past its 30-minute aim (pending as ci_time).
