@@ -25,7 +25,7 @@ xn4 nct vbnc vss vss sg13_lv_nmos w=1.5u l=2u
 
 * INPUT COMMON MODE
 * A replica of one OTA1 input device at its current density, under a resistor that stands in for
-* the tail's Vds, so vcmi is one input Vgs and about 0.35 V below vdd at every corner.
+* the tail's Vds (about 0.35 V), so vcmi sits one input Vsg below the tail at every corner.
 xrcm vdd vct vss rppd w=0.5u l=58u
 xp5 vct vcmi vcmi vct sg13_lv_pmos w=8u l=0.5u ng=2
 xn5 vcmi vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2

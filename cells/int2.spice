@@ -16,8 +16,8 @@ xinp foldn inp tail tail sg13_lv_pmos w=24u l=0.3u ng=8      ; bulk on tail for 
 xinn foldp inn tail tail sg13_lv_pmos w=24u l=0.3u ng=8
 
 * FOLDING SINKS
-* Six of the seven units on each side follow the CMFB control. The output common mode then moves
-* by only about n Ut ln(I/I0) when bias_gen's PMOS currents stray from ten times its unit.
+* Six of the seven units on each side follow the CMFB control, so the loop can absorb the error of
+* bias_gen's PMOS currents (13.5 uA a unit at tt, not 10) with a static offset of 15 to 25 mV.
 xsfn foldn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 xsfp foldp vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 xscn foldn cmctrl vss vss sg13_lv_nmos w=24u l=0.5u ng=12
