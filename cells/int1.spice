@@ -20,9 +20,9 @@ xscp fp cmc vss vss sg13_lv_nmos w=12u l=2u ng=3              ; about 20 uA with
 xscn fn cmc vss vss sg13_lv_nmos w=12u l=2u ng=3
 
 * CASCODES AND LOADS
-xncp outp vbnc fp vss sg13_lv_nmos w=96u l=1u ng=24
+xncp outp vbnc fp vss sg13_lv_nmos w=96u l=1u ng=24            ; 1 um, since 2 um put a slow pole at the fold
 xncn outn vbnc fn vss sg13_lv_nmos w=96u l=1u ng=24
-xpcp outp vbpc sp vdd sg13_lv_pmos w=64u l=1u ng=16
+xpcp outp vbpc sp vdd sg13_lv_pmos w=64u l=1u ng=16            ; output resistance, PMOS side
 xpcn outn vbpc sn vdd sg13_lv_pmos w=64u l=1u ng=16
 xldp sp vpl vdd vdd sg13_lv_pmos w=108u l=2u ng=27             ; about 60 uA
 xldn sn vpl vdd vdd sg13_lv_pmos w=108u l=2u ng=27
