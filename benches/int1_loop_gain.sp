@@ -251,11 +251,48 @@ let out_cm_mv = 1e3*((v(xiv.x1p) + v(xiv.x1n))/2 - v(xiv.vcmo))
 let hold_cm_mv = 1e3*((v(xhv.x1p) + v(xhv.x1n))/2 - v(xhv.vcmo))
 let closure_int_mv = out_cm_mv - tran1.clocked_cm_mv
 let closure_hold_mv = hold_cm_mv - tran1.clocked_hold_cm_mv
+print out_cm_mv hold_cm_mv closure_int_mv closure_hold_mv
+
+* CLOSURE STEPS
+* The clocked CMFB ends each phase short of its DC balance, so a DC point built on the clocked
+* sense voltage can sit tens of mV off the clocked output common mode (39 mV at ss_hot with int1
+* extracted), and the gate current through the CI closures moves the inputs (50 mV at ss_hot).
+* The output common mode follows the sense source and the input common mode follows the CI
+* source about one to one, so up to four steps move each source by the error left, and the
+* gate below judges the last point.
 let in_cm_mv = 1e3*((v(xiv.xp) + v(xiv.xn))/2 - v(xiv.vcmi))
 let hold_in_cm_mv = 1e3*((v(xhv.xp) + v(xhv.xn))/2 - v(xhv.vcmi))
 * vcmi of each copy sits where the clocked cell's did before the first edge
 let in_closure_int_mv = in_cm_mv - tran1.clocked_in_cm_mv
 let in_closure_hold_mv = hold_in_cm_mv - tran1.clocked_hold_in_cm_mv
+print in_cm_mv hold_in_cm_mv in_closure_int_mv in_closure_hold_mv
+repeat 4
+  if abs(closure_int_mv) < 2 & abs(closure_hold_mv) < 2 & abs(in_closure_int_mv) < 5 & abs(in_closure_hold_mv) < 5
+    break
+  end
+  let sense_int_dc = @vsense_int[dc] - closure_int_mv/1e3
+  let sense_hold_dc = @vsense_hold[dc] - closure_hold_mv/1e3
+  let ci_int_dc = @vint_int[dc] + (in_closure_int_mv - closure_int_mv)/1e3
+  let ci_hold_dc = @vint_hold[dc] + (in_closure_hold_mv - closure_hold_mv)/1e3
+  alter vsense_int dc = $&sense_int_dc
+  alter vsense_hold dc = $&sense_hold_dc
+  alter vint_int dc = $&ci_int_dc
+  alter vint_hold dc = $&ci_hold_dc
+  op
+  let out_cm_mv = 1e3*((v(xiv.x1p) + v(xiv.x1n))/2 - v(xiv.vcmo))
+  let hold_cm_mv = 1e3*((v(xhv.x1p) + v(xhv.x1n))/2 - v(xhv.vcmo))
+  let closure_int_mv = out_cm_mv - tran1.clocked_cm_mv
+  let closure_hold_mv = hold_cm_mv - tran1.clocked_hold_cm_mv
+  let in_cm_mv = 1e3*((v(xiv.xp) + v(xiv.xn))/2 - v(xiv.vcmi))
+  let hold_in_cm_mv = 1e3*((v(xhv.xp) + v(xhv.xn))/2 - v(xhv.vcmi))
+  let in_closure_int_mv = in_cm_mv - tran1.clocked_in_cm_mv
+  let in_closure_hold_mv = hold_in_cm_mv - tran1.clocked_hold_in_cm_mv
+end
+let sense_step_int_mv = 1e3*(@vsense_int[dc] - tran1.sense_int)
+let sense_step_hold_mv = 1e3*(@vsense_hold[dc] - tran1.sense_hold)
+let ci_step_int_mv = 1e3*(@vint_int[dc] - tran1.ci_int)
+let ci_step_hold_mv = 1e3*(@vint_hold[dc] - tran1.ci_hold)
+print sense_step_int_mv sense_step_hold_mv ci_step_int_mv ci_step_hold_mv
 print out_cm_mv hold_cm_mv closure_int_mv closure_hold_mv in_cm_mv hold_in_cm_mv in_closure_int_mv in_closure_hold_mv
 print v(xiv.vcmi) v(xiv.vcmo) v(xiv.vbn) v(xiv.vbnc) v(xiv.vbp) v(xiv.vbpc) v(xiv.cmc)
 

@@ -24,8 +24,8 @@ The whole circuit runs on transistors at every corner, with integrator 1 drawn a
 | Latest dout edge after clk (ns) | at most 10 | 2.228 | 3.657 | 3.679 | 1.601 | extracted int1 |
 | Earliest dout edge after clk (ns) | at least 1 | 2.011 | 3.093 | 3.139 | 1.368 | extracted int1 |
 | int1 settling, both step polarities (ns) | at most 12 | 9.54 | 11.89 | 10.97 | 8.67 | extracted |
-| int1 DC gain (dB) | at least 55 | 54.35 | withheld | 55.11 | 56.93 | schematic |
-| int1 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 67.9, 76.2, 96.9 | withheld | 70.3, 79.7, 95.4 | 66.7, 74.4, 96.9 | schematic |
+| int1 DC gain (dB) | at least 55 | 54.42 | 51.24 | 55.19 | 57.02 | schematic |
+| int1 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 67.9, 76.1, 96.6 | 69.2, 79.8, 91.9 | 70.3, 79.6, 95.2 | 66.7, 74.3, 97.0 | schematic |
 | int2 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 91.7, 70.8, 73.6 | 95.1, 72.2, 75.0 | 95.1, 72.2, 72.6 | 90.1, 68.3, 70.7 | schematic |
 | Input noise, 0 to 500 kHz at 85 C (uVrms) | at most 60 | 67.1 | 65.2 | 65.2 | 70.6 | schematic estimate |
 | Start-up after the supply ramp (us) | at most 2 | 0.279 | 0.248 | 0.654 | 0.373 | schematic |
@@ -33,7 +33,7 @@ The whole circuit runs on transistors at every corner, with integrator 1 drawn a
 | Gap between phases (ns) | 0.5 to 1.5 | 0.803 | 1.236 | 1.256 | 0.556 | schematic |
 | Early-phase lead, least and most (ns) | 0.2 to 0.5 | 0.294, 0.294 | 0.411, 0.413 | 0.436, 0.439 | 0.222, 0.222 | schematic |
 
-At ss_hot the int1 loop-gain bench withholds its figures, because its DC operating point's output common mode is 21.3 mV from the clocked one against its 20 mV gate. The last run it accepted gave 50.8 dB. Integrator 1's layout is 318.2 x 177.6 um (56,527 um2) and passes DRC and LVS (`signoff/int1.toml`). `doc/design-notes.md` gives the rest of the figures, the crossings and the failures met, and `doc/design_review.rst` the review findings and their tests.
+The int1 loop-gain figures are taken at the clocked operating point of the extracted cell, with the OTA's schematic sub-blocks in the AC copies. Integrator 1's layout is 318.2 x 177.6 um (56,527 um2) and passes DRC and LVS (`signoff/int1.toml`). `doc/design-notes.md` gives the rest of the figures, the crossings and the failures met, and `doc/design_review.rst` the review findings and their tests.
 
 ![Integrator 1 layout](doc/int1_layout.png)
 

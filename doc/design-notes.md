@@ -143,15 +143,15 @@ The cell is split into sub-blocks (int1_ota, int1_branch, int1_cs, int1_ci, int1
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Settling, worse of a +0.33 V and a -0.33 V step, extracted (ns) | at most 12 | 9.54 | 11.89 | 10.97 | 8.67 |
-| DC gain (dB) | at least 55 | 54.35 | withheld (50.8) | 55.11 | 56.93 |
-| Phase margin, integrating (degrees) | at least 60 | 67.9 | withheld (68.9) | 70.3 | 66.7 |
-| Phase margin, holding (degrees) | at least 45 | 76.2 | withheld (79.2) | 79.7 | 74.4 |
-| CM phase margin, worse phase (degrees) | at least 45 | 96.9 | withheld (94.8) | 95.4 | 96.9 |
-| Clocked output CM less vcmo, integrating and holding (mV) | | -22.7, -38.2 | 12.3, 21.5 | 8.7, 24.8 | -11.6, -29.9 |
-| Least Vds less Vdsat (mV) | | 85 | 73 | 68 | 94 |
-| OTA1 current (uA) | 400 budget | 354 | 325 | 292 | 393 |
+| DC gain (dB) | at least 55 | 54.42 | 51.24 | 55.19 | 57.02 |
+| Phase margin, integrating (degrees) | at least 60 | 67.9 | 69.2 | 70.3 | 66.7 |
+| Phase margin, holding (degrees) | at least 45 | 76.1 | 79.8 | 79.6 | 74.3 |
+| CM phase margin, worse phase (degrees) | at least 45 | 96.6 | 91.9 | 95.2 | 97.0 |
+| Clocked output CM less vcmo, integrating and holding, extracted (mV) | | -16.0, -45.4 | 37.3, 34.0 | -6.6, -20.1 | -3.1, -35.8 |
+| Least Vds less Vdsat (mV) | | 85 | 49 | 68 | 94 |
+| OTA1 current (uA) | 400 budget | 354 | 325 | 287 | 393 |
 
-Runs: settling from the CI run of this tree with int1 extracted (the schematic gives 7.59 ns at tt), the rest from `signoff sim signoff/elkwave.toml int1_loop_gain --corner CORNER --samples 0`, schematic sub-blocks, on the final cell and deck except the bracketed ss_hot figures, which are from the last run the bench accepted (sinks 136u, sense closure 10 MOhm). At ss_hot the final deck withholds its figures because the DC closure's output common mode is 21.3 mV from the clocked one, against its 20 mV gate, and CI gave the same. The loop-gain bench closes the CMFB and CI at DC with sources through 1 MOhm, set from the same deck's clocked transient, and prints no figure unless the DC common modes are within 20 mV of the clocked ones (50 mV at the inputs). It also prints Vds less Vdsat of every OTA1 device.
+Runs: settling from the CI run of this tree with int1 extracted (the schematic gives 7.59 ns at tt), the rest from `signoff sim signoff/elkwave.toml int1_loop_gain --corner CORNER --samples 0` on the final cell and deck. The bench's clocked copy is the listed cell int1, so it is extracted, while its AC copies are int1's schematic sub-blocks. The loop-gain bench closes the CMFB and CI at DC with sources through 1 MOhm, set from the same deck's clocked transient and then stepped until the DC common modes match the clocked ones (see the failure below), and prints no figure unless the DC output common modes are within 20 mV of the clocked ones and the inputs within 50 mV. It also prints Vds less Vdsat of every OTA1 device. The least headroom at ss_hot is the PMOS cascodes', because the clocked output common mode sits 37 mV above vcmo there.
 
 OTA1 alone, with its inputs held at AC, reads 78.4 nV/rtHz at 1 kHz and 5.0 nV/rtHz at 1 MHz at tt and 85 C, 9.4 uV over 1 Hz to 500 kHz (against 390 nV/rtHz and 45 uV before). This is a scratch run of int1_ota alone. The noise bench, which refers it through the phase-2 network, reads 18 uV of flicker (see Input noise).
 
@@ -187,6 +187,10 @@ The clocked output common mode sat 30 to 60 mV above vcmo, because the input com
 ### Failure: loop-gain closure and gate current
 
 With fixed closure offsets the DC point could not reproduce the clocked common mode, so the bench now measures the sense and CI voltages in its own transient and sets the closure sources to them with `alter`. Through 10 MOhm the input pair's gate current (a few nA at tt) moved the inputs about 60 mV, so the closures are 1 MOhm. A flag that read 1 with the operating point failed, because missing vectors passed the check, now starts at 0.
+
+### Failure: DC closure off the clocked point at ss_hot
+
+With int1 extracted in the clocked copy, the DC point built on the clocked sense and CI voltages sat 39 mV above the clocked output common mode at ss_hot, and the bench withheld its figures. The clocked CMFB ends each phase short of its DC balance, and the gate current through the CI closures moved the inputs by about 50 mV. The bench now steps the sense sources by the output common-mode error and the CI sources by the input error, up to four times, and judges the last point against the same 20 mV and 50 mV gates. One step brought every corner within 0.8 mV. The sense sources moved by 19, 39, 4 and 12 mV at tt, ss_hot, ss_cold and ff_cold.
 
 ## Integrator 1 layout
 
