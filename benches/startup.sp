@@ -10,7 +10,9 @@ elkwave startup: supply ramp with the clock running, settling of the biases and 
 
 * SOLVER
 * rshunt gives every capacitor-only node a DC path. The clock and ramp corners are breakpoints.
-.option rshunt=1e12
+* Under trap the current in each 0.3 Ohm supply strap rings from step to step by 6 % (int1) and 17 %
+* (int2) about its true value, so the deck integrates with gear.
+.option rshunt=1e12 method=gear
 
 * SUPPLY RAMP
 * 0.1 to 1.1 us, then steady
@@ -52,9 +54,16 @@ cdout dout 0 32f
 
 .control
 set num_threads=1
+* BIAS CURRENTS
+* The extracted int1 keeps no device names, so OTA1's legs are read together as int1's supply current,
+* the current in its strap (cells/elkwave.spice). int2 and bias_gen are schematics: OTA2's tail and
+* every leg of the bias generator are read by device, and int2's supply current as well.
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-+ @n.xdut.xint1.xota.xtail.nsg13_lv_pmos[ids] @n.xdut.xint2.xota.xtail.nsg13_lv_pmos[ids]
-+ @n.xdut.xbias.xn0.nsg13_lv_nmos[ids]
++ @r.xdut.rs_int1[i] @r.xdut.rs_int2[i]
++ @n.xdut.xint2.xota.xtail.nsg13_lv_pmos[ids]
++ @n.xdut.xbias.xn0.nsg13_lv_nmos[ids] @n.xdut.xbias.xnp1.nsg13_lv_nmos[ids]
++ @n.xdut.xbias.xnp2.nsg13_lv_nmos[ids] @n.xdut.xbias.xp3.nsg13_lv_pmos[ids]
++ @n.xdut.xbias.xn5.nsg13_lv_nmos[ids]
 run
 
 * SAMPLES
@@ -64,27 +73,28 @@ let cycles = floor((5u - tclk - 2n)/period)
 let first_cycle = floor((t_ready - tclk)/period) + 1
 let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2
 let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2
-let tail1 = @n.xdut.xint1.xota.xtail.nsg13_lv_pmos[ids]
+let supply1 = @r.xdut.rs_int1[i]
+let supply2 = @r.xdut.rs_int2[i]
 let tail2 = @n.xdut.xint2.xota.xtail.nsg13_lv_pmos[ids]
 let reference = @n.xdut.xbias.xn0.nsg13_lv_nmos[ids]
+let leg_vbp = @n.xdut.xbias.xnp1.nsg13_lv_nmos[ids]
+let leg_vbpc = @n.xdut.xbias.xnp2.nsg13_lv_nmos[ids]
+let leg_vbnc = @n.xdut.xbias.xp3.nsg13_lv_pmos[ids]
+let leg_vcmi = @n.xdut.xbias.xn5.nsg13_lv_nmos[ids]
 let t_last = tclk + cycles*period - 1n
 meas tran cm1_end find cm1 at=$&t_last
 meas tran cm2_end find cm2 at=$&t_last
-meas tran tail1_end find tail1 at=$&t_last
-meas tran tail2_end find tail2 at=$&t_last
-meas tran reference_end find reference at=$&t_last
+meas tran supply1_end find supply1 at=$&t_last
+meas tran supply2_end find supply2 at=$&t_last
 
 * LAST SAMPLE OUT OF TOLERANCE
-* Output common modes within 20 mV and bias currents within 2 % of their final values
+* Output common modes within 20 mV and every bias current within 2 % of its final value
 let t_settled = t_ready
 let k = first_cycle
 while k < cycles
   let t_k = tclk + k*period - 1n
   meas tran cm1_k find cm1 at=$&t_k
   meas tran cm2_k find cm2 at=$&t_k
-  meas tran tail1_k find tail1 at=$&t_k
-  meas tran tail2_k find tail2 at=$&t_k
-  meas tran reference_k find reference at=$&t_k
   let bad = 0
   if abs(cm1_k - cm1_end) > 20m
     let bad = 1
@@ -92,14 +102,12 @@ while k < cycles
   if abs(cm2_k - cm2_end) > 20m
     let bad = 1
   end
-  if abs(tail1_k/tail1_end - 1) > 0.02
-    let bad = 1
-  end
-  if abs(tail2_k/tail2_end - 1) > 0.02
-    let bad = 1
-  end
-  if abs(reference_k/reference_end - 1) > 0.02
-    let bad = 1
+  foreach name supply1 supply2 tail2 reference leg_vbp leg_vbpc leg_vbnc leg_vcmi
+    meas tran current_end find $name at=$&t_last
+    meas tran current_k find $name at=$&t_k
+    if abs(current_k/current_end - 1) > 0.02
+      let bad = 1
+    end
   end
   if bad > 0
     let t_settled = t_k + period
@@ -114,5 +122,9 @@ let x2_cm_mv = cm2_end*1e3
 echo settle_us = $&settle_us
 echo x1_cm_mv = $&x1_cm_mv
 echo x2_cm_mv = $&x2_cm_mv
+let int1_supply_ua = supply1_end*1e6
+let int2_supply_ua = supply2_end*1e6
+echo int1_supply_ua = $&int1_supply_ua
+echo int2_supply_ua = $&int2_supply_ua
 .endc
 .end

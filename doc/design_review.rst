@@ -36,7 +36,7 @@ These are the faults found in the Elkwave plan before any circuit was simulated,
      - The dynamic CMFB's control node touches only capacitors and gates, so an AC or noise analysis finds no DC point for it and the output common mode goes to a rail.
      - blocks the stability and noise rows
      - The AC and noise benches close the CM loop at DC with bench elements across the sense capacitors, far below crossover.
-     - Done: the loop-gain and noise benches print their DC output common mode against vcmo.
+     - Done: the loop-gain benches take their clocked steady state from a transient in the same deck and print no figure unless the DC common modes are within 20 mV of it (50 mV at the inputs); int1_loop_gain steps its closure sources until they match. The noise bench prints its DC output common mode against vcmo. The margins have not been rerun with the closing elements doubled.
    * - R6
      - Shorting CI to vcmo at reset puts the OTA input at vcmo, outside the input pair's range at ss_cold, and costs 3 to 7 dead cycles after reset.
      - costs margin on ones_density

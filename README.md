@@ -14,7 +14,7 @@ Elkwave is a second-order, single-bit, switched-capacitor delta-sigma modulator 
 
 ## Results
 
-The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. The figures below are from the run of `make test` on a clean clone of this tree (see the design notes, CI run), except the start-up figures, which are from single-corner runs on the schematic before integrator 1 took its layout (that bench can't yet run on the extracted cell), and the DC gain and phase margins, which are from single-corner runs of `int1_loop_gain` on the final deck. Integrator 1 is extracted from its layout wherever it appears (loop, settling); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure.
+The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. The figures below are from the run of `make test` on a clean clone of this tree (see the design notes, CI run), except the start-up figures, which are from single-corner runs of `startup` on the final tree with integrator 1 extracted, and the DC gain and phase margins, which are from single-corner runs of `int1_loop_gain` on the final deck. Integrator 1 is extracted from its layout wherever it appears (loop, settling); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -28,7 +28,7 @@ The whole circuit runs on transistors at every corner, with integrator 1 drawn a
 | int1 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 67.9, 76.1, 96.6 | 69.2, 79.8, 91.9 | 70.3, 79.6, 95.2 | 66.7, 74.3, 97.0 | schematic |
 | int2 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 91.7, 70.8, 73.6 | 95.1, 72.2, 75.0 | 95.1, 72.2, 72.6 | 90.1, 68.3, 70.7 | schematic |
 | Input noise, 0 to 500 kHz at 85 C (uVrms) | at most 60 | 67.1 | 65.2 | 65.2 | 70.6 | schematic estimate |
-| Start-up after the supply ramp (us) | at most 2 | 0.279 | 0.248 | 0.654 | 0.373 | schematic |
+| Start-up after the supply ramp (us) | at most 2 | 0.248 | 0.154 | 0.404 | 0.498 | extracted int1 |
 | Comparator resolve time, 1 mV (ns) | at most 5 | 0.788 | 1.352 | 1.616 | 0.502 | schematic |
 | Gap between phases (ns) | 0.5 to 1.5 | 0.803 | 1.236 | 1.256 | 0.556 | schematic |
 | Early-phase lead, least and most (ns) | 0.2 to 0.5 | 0.294, 0.294 | 0.411, 0.413 | 0.436, 0.439 | 0.222, 0.222 | schematic |

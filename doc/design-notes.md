@@ -61,6 +61,18 @@ Runs: `signoff sim signoff/elkwave.toml noise --corner CORNER --samples 0 --at t
 
 The row misses by 9 to 19 %. The phase-2 network is 56 to 62 uV against the 33 uV given to OTA1's thermal noise, while the flicker is now 18 uV. The deck can't split phase 2 between OTA1 and the switches: a series source at the virtual ground keeps its gain far above the OTA's bandwidth, so each attempt at a split gave a share larger than the whole. Not included are the white noise that OTA1's input capacitance carries from the hold phase into phase 2, and any correlation between the two phases' flicker. input_noise stands in the pending list with 65.2 uV.
 
+### Attempts on the noise
+
+Three scratch runs of the noise bench at tt and 85 C on the schematic, each on a copy of the cell with one change, against 67.1 uV for this design:
+
+| Attempt | Change | Input noise (uV) | Phase 2 (uV) |
+|---|---|---|---|
+| 1 | Cu1 from 125 to 250 fF, so Cs1 1 pF and CI1 3 pF, OTA1 unchanged | 45.9 | 35.6 |
+| 2 | Tail from 16 to 24 units (about 300 uA), sinks 172u/3u | 68.5 | 59.5 |
+| 3 | Sinks 6 um long instead of 3 um, with their diode | 69.1 | 60.3 |
+
+The phase-2 noise follows the capacitors and not OTA1's devices, so it is set by kT/C through the switches and the reference. Attempt 1 meets the row, but with the OTA unchanged the settling on the schematic at tt went from 7.59 to 11.83 ns, and ss_hot already has only 0.11 ns of margin extracted. Scaling int1 as a whole (capacitors, switch widths and OTA1's current) by 1.5 would give about 55 uV at tt and 58 uV at ff_cold at the same settling for about 0.2 mW more, and by 2 about 47 uV for about 0.42 mW more, within the 1.5 mW row. That is the next step, with a new layout.
+
 ### Failure: bias noise counted as signal
 
 The first version sampled one side of Cs1 against vcmi and read 130 uV for the sampling kT/C, five times the 25 uV that kT/C gives. The noise of vcmi from bias_gen is common to both top plates, so it cancels in the differential charge, but a single-ended output counted all of it. The bench samples both sides and reads the differential charge.
@@ -352,18 +364,25 @@ One of the five mismatch samples at ss_cold stopped at 914 ns with 'timestep too
 
 ## Start-up
 
-The supply ramps from 0 to its corner value in 1 us with the clock running and reset held, and ibias ramps with it. Each cycle after the ramp both integrators' output common modes and three bias currents (OTA1's tail, OTA2's tail and the bias generator's reference) are sampled 1 ns before the rising clk edge, and the figure is the time from the end of the ramp to the last sample out of tolerance (20 mV, 2 %).
+The supply ramps from 0 to its corner value in 1 us with the clock running and reset held, and ibias ramps with it. Each cycle after the ramp both integrators' output common modes and the bias currents are sampled 1 ns before the rising clk edge, and the figure is the time from the end of the ramp to the last sample out of tolerance (20 mV, 2 %). The currents are every leg of the bias generator (the reference and the vbp, vbpc, vbnc and vcmi legs), OTA2's tail, and each integrator's supply current, read in its supply strap in the top cell. The extracted int1 keeps no device names, so OTA1's legs are judged together as int1's supply current.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Settling after the ramp, schematic (us) | at most 2 | 0.279 | 0.248 | 0.654 | 0.373 |
+| Settling after the ramp, int1 extracted (us) | at most 2 | 0.248 | 0.154 | 0.404 | 0.498 |
+| int1 supply current at the end (uA) | | 358.9 | 322.6 | 286.0 | 397.8 |
+| int2 supply current at the end (uA) | | 182.2 | 164.3 | 142.4 | 200.8 |
+| Settling after the ramp, schematic, OTA1's tail and the reference only (us) | at most 2 | 0.279 | 0.248 | 0.654 | 0.373 |
 | Settling after the ramp, first cut (us) | at most 2 | 0.28 | 3.84 | 1.69 | 0.12 |
 
-Runs: `signoff sim signoff/elkwave.toml startup --corner CORNER --samples 0`, schematic, with the redesigned OTA1, OTA2 and bias generator and before int1 took its layout key. The first-cut row is from the previous CI run. The crossings gave 0.22 to 0.40 us (see Crossings). With int1 extracted the deck can't run (below), so the row stands in the pending list.
+Runs: `signoff sim signoff/elkwave.toml startup --corner CORNER --samples 0` on the final tree, int1 extracted, about 15 minutes a corner. The schematic row is from the previous deck, which read OTA1's tail, OTA2's tail and the reference by device, before int1 took its layout key. The first-cut row is from an earlier CI run. The crossings gave 0.22 to 0.40 us with the previous deck (see Crossings).
 
 ### Failure: the deck can't read OTA1's tail in the extracted int1
 
-The deck reads OTA1's tail current as `@n.xdut.xint1.xota.xtail.nsg13_lv_pmos[ids]`. The extracted int1 is flat and its devices are renumbered, so in the CI run every corner stopped with 'no such vector as tail1' and signoff voided the runs. The deck needs a quantity that the extracted cell keeps, such as a labelled net, to judge OTA1's bias. This is not mended yet.
+The deck read OTA1's tail current as `@n.xdut.xint1.xota.xtail.nsg13_lv_pmos[ids]`. The extracted int1 is flat and its devices are renumbered, so in the CI run every corner stopped with 'no such vector as tail1'. Each block in the top cell now takes vdd through a 0.3 Ohm strap (TopMetal1, about 15 squares), and the deck reads int1's and int2's supply currents there. The deck also reads every leg of the bias generator now, not only its reference.
+
+### Failure: supply-strap current rang under trap
+
+With the straps in place the first run gave 3.87 us at tt. The sampled supply currents alternated by 6 % (int1) and 17 % (int2) from one time step to the next, in steady state as well: trapezoidal ringing on the current through a 0.3 Ohm resistor into the block's capacitance. Under gear the same samples vary by under 0.5 % from cycle to cycle, so the deck integrates with gear, at about 15 minutes a corner against 11 under trap.
 
 ### Failure: OTA1's tail current moved with the signal at ss_hot
 
