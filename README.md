@@ -14,15 +14,15 @@ Elkwave is a second-order, single-bit, switched-capacitor delta-sigma modulator 
 
 ## Results
 
-The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. The figures below are from the run of `make test` on a clean clone of this tree (see the design notes, CI run), except the start-up figures, which are from single-corner runs of `startup` on the final tree with integrator 1 extracted, and the DC gain and phase margins, which are from single-corner runs of `int1_loop_gain` on the final deck. Integrator 1 is extracted from its layout wherever it appears (loop, settling); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure.
+The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. The figures below are from the run of `make test` on a clean clone of commit e7b93d2 (see the design notes, CI run). Integrator 1 is extracted from its layout wherever it appears (loop, start-up, settling, and the loop-gain bench's clocked copy); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Ones density, 0.25 V DC, 256 cycles | 0.73 to 0.77 | 0.750 | 0.750 | 0.754 | 0.750 | extracted int1 |
-| Ones density, five mismatch samples | 0.73 to 0.77 | 0.750 in all five | | | | extracted int1 |
-| Supply power (mW) | at most 1.5 at tt | 0.894 | 0.718 | 0.654 | 1.099 | extracted int1 |
-| Latest dout edge after clk (ns) | at most 10 | 2.228 | 3.657 | 3.679 | 1.601 | extracted int1 |
-| Earliest dout edge after clk (ns) | at least 1 | 2.011 | 3.093 | 3.139 | 1.368 | extracted int1 |
+| Ones density, 0.25 V DC, 256 cycles | 0.73 to 0.77 | 0.750 | 0.750 | 0.750 | 0.754 | extracted int1 |
+| Ones density, five mismatch samples | 0.73 to 0.77 | 0.754 once, 0.750 four times | | | | extracted int1 |
+| Supply power (mW) | at most 1.5 at tt | 0.894 | 0.718 | 0.654 | 1.098 | extracted int1 |
+| Latest dout edge after clk (ns) | at most 10 | 2.329 | 3.432 | 3.648 | 1.508 | extracted int1 |
+| Earliest dout edge after clk (ns) | at least 1 | 2.021 | 3.091 | 3.140 | 1.363 | extracted int1 |
 | int1 settling, both step polarities (ns) | at most 12 | 9.54 | 11.89 | 10.97 | 8.67 | extracted |
 | int1 DC gain (dB) | at least 55 | 54.42 | 51.24 | 55.19 | 57.02 | schematic |
 | int1 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 67.9, 76.1, 96.6 | 69.2, 79.8, 91.9 | 70.3, 79.6, 95.2 | 66.7, 74.3, 97.0 | schematic |

@@ -321,18 +321,18 @@ The whole modulator on transistors with integrator 1 extracted from its layout a
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Ones of 256 | | 192 | 192 | 193 | 192 |
-| Ones density | 0.73 to 0.77 | 0.750 | 0.750 | 0.754 | 0.750 |
-| Supply power (mW) | at most 1.5 at tt | 0.894 | 0.718 | 0.654 | 1.099 |
-| Latest dout edge after clk (ns) | at most 10 | 2.228 | 3.657 | 3.679 | 1.601 |
-| Earliest dout edge after clk (ns) | at least 1 | 2.011 | 3.093 | 3.139 | 1.368 |
-| OTA1 input common mode at the first decision (mV) | | 357.9 | 218.3 | 235.3 | 483.4 |
-| OTA1 input common mode over the run, spikes included (mV) | | 267 to 443 | 144 to 317 | 140 to 311 | 383 to 584 |
-| Wall time, eight runs sharing eight cores (min) | | about 19 | 19 | 20 | 20 |
+| Ones of 256 | | 192 | 192 | 192 | 193 |
+| Ones density | 0.73 to 0.77 | 0.750 | 0.750 | 0.750 | 0.754 |
+| Supply power (mW) | at most 1.5 at tt | 0.894 | 0.718 | 0.654 | 1.098 |
+| Latest dout edge after clk (ns) | at most 10 | 2.329 | 3.432 | 3.648 | 1.508 |
+| Earliest dout edge after clk (ns) | at least 1 | 2.021 | 3.091 | 3.140 | 1.363 |
+| OTA1 input common mode at the first decision (mV) | | 357.8 | 218.3 | 235.3 | 483.4 |
+| OTA1 input common mode over the run, spikes included, previous CI run (mV) | | 267 to 443 | 144 to 317 | 140 to 311 | 383 to 584 |
+| Wall time, with eight to eleven simulations on eight cores (min) | | 30 | 28 | 28 | 29 |
 
-Run: the CI run of this tree (see CI run), extracted int1. The five mismatch samples at tt gave 192 ones each (0.750), 0.858 to 0.944 mW, and dout edges from 1.99 to 2.49 ns after clk. The same deck on the schematic gave 192 ones at every corner and 0.880 mW at tt, in about 7 minutes a run (`signoff sim signoff/elkwave.toml loop --corner CORNER --samples 0` before int1 took its layout key), and one extracted tt run of an earlier layout gave 193 ones and 0.892 mW in 19.5 minutes.
+Run: the CI run of commit e7b93d2 (see CI run), extracted int1, with the supply straps in the top cell. The five mismatch samples at tt gave 193 ones once and 192 four times (0.754 and 0.750), and 0.858 to 0.944 mW. The same deck on the schematic gave 192 ones at every corner and 0.880 mW at tt, in about 7 minutes a run (`signoff sim signoff/elkwave.toml loop --corner CORNER --samples 0` before int1 took its layout key). The input common-mode range is from the previous CI run, before the straps. signoff's values.csv marks these rows "schematic", but each run's cells.spice holds int1 as extracted by Magic and the other blocks as schematics, and its report says so.
 
-The loop bench's `minutes` is 45, a little over twice its slowest run. With int1 extracted the loop takes about three times as long as on the schematic, which is over the 15-minute aim of the design review's CPU budget (R11), so CI runs past its 30-minute aim (pending as ci_time). OTA1's input common mode over the run reaches 122 to 145 mV under vcmi at its low end, from the charge of the virtual-ground switches, and no row bounds it yet (R19, pending as int1_input_cm_bound).
+The loop bench's `minutes` is 45, about 2.3 times its slowest run alone (19.5 minutes) and 1.5 times its slowest run in CI with other jobs on the machine. With int1 extracted the loop takes about three times as long as on the schematic, which is over the 15-minute aim of the design review's CPU budget (R11), so CI runs past its 30-minute aim (pending as ci_time). OTA1's input common mode over the run reaches 122 to 145 mV under vcmi at its low end, from the charge of the virtual-ground switches, and no row bounds it yet (R19, pending as int1_input_cm_bound).
 
 We checked the count once against the waveform. The tt run without the shunt (below), with the first comparator, also wrote dout out at every time point, and a short Tcl script outside the project read it at the same 256 instants with linear interpolation. It counted 191 ones, as the bench printed for that run.
 
@@ -416,6 +416,6 @@ Runs: `signoff sim sweeps/crossings.toml BENCH --corner CORNER --samples 0` for 
 
 ## CI run
 
-`bash .ci/run` on a clean clone of commit afd54ba, with an empty HOME and 8 cores, built the layout, then ran `signoff run` on both configurations. `signoff/elkwave.toml` took 40 minutes of wall time, most of it the nine whole-loop runs with int1 extracted (about 20 minutes each, eight at a time), and ended in SIGNOFF FAIL. Every failing row stood in the pending list except start-up, whose deck stopped at every corner with 'no such vector as tail1' (see Start-up). That row has since been added to the pending list with its reason, and nothing else changed in the tree apart from documents, but the whole CI run has not been repeated on the final tree. The planted comparator fault was caught. `signoff/int1.toml` then passed DRC (0 errors), LVS and pex, met int1_settling at every corner on the extracted layout (9.54, 11.89, 10.97 and 8.67 ns), caught the planted layout fault by LVS, and ended in SIGNOFF PASS with int1.area_um2 = 56,527 and int1.wiring_fF = 2029. The whole `.ci/run` took 50 minutes of wall time and 319 minutes of CPU, and exited non-zero because of the elkwave verdict.
+`bash .ci/run` on a clean clone of commit e7b93d2, with an empty HOME and 8 cores, built the layout, then ran `signoff run` on both configurations. Three other jobs shared the machine for the whole run, one ngspice loop among them. `signoff/elkwave.toml` ended in SIGNOFF OPEN: every failing row stands in the pending list (int1_dc_gain, input_noise, and the rows of the model and the decimator, which had no bench in that tree), and the planted comparator fault was caught. `signoff/int1.toml` passed DRC (0 errors), LVS and pex, met int1_settling at every corner on the extracted layout (9.54, 11.89, 10.97 and 8.67 ns), caught the planted layout fault, and ended in SIGNOFF PASS with int1.area_um2 = 56,527. The whole `.ci/run` took 71 minutes of wall time and 401 minutes of CPU and exited 0. The nine whole-loop runs took 23 to 30 minutes each and the four start-up runs 15 to 17 minutes.
 
-The figures of this run are the ones quoted in the README and in the sections above that name the CI run. CI now runs well past its 30-minute aim (pending as ci_time).
+The figures of this run are the ones quoted in the README and in the sections above that name the CI run. Only documents changed in the tree after it. CI runs well past its 30-minute aim (pending as ci_time).
