@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 # PACKAGES
 setup:
 	@missing=""; \
-	for package in tcl tcllib; do \
+	for package in tcl tcllib gnuplot-nox; do \
 		dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; \
 	done; \
 	if [ -n "$$missing" ]; then \
@@ -21,6 +21,10 @@ setup:
 	fi
 	@command -v signoff >/dev/null || { echo "error: the signoff command is not installed"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not installed"; exit 1; }
+	@for tool in iverilog vvp yosys openroad; do \
+		command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; \
+	done
+	@test -n "$$FLOW_HOME" || { echo "error: FLOW_HOME is not set"; exit 1; }
 
 # WHOLE MODULATOR AT TYPICAL
 typical: setup layout
@@ -41,6 +45,8 @@ test: setup layout
 		signoff run $$config -j $(JOBS) | tee build/$$(basename $$config .toml).signoff.log || status=1; \
 		tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
+	tclsh tests/spectrum.test || status=1; \
+	tclsh tests/plots.test || status=1; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
@@ -61,3 +67,41 @@ crossings: setup
 
 clean:
 	rm -rf build
+
+# SPECTRUM MEASUREMENT AND DATASHEET PLOTS
+# Plot inputs default to build/datasheet/ and can be given on the command line.
+SPECTRUM_BITS ?= build/datasheet/spectrum_m6dbfs.bits
+SNDR_TABLE ?= build/datasheet/sndr_against_amplitude.txt
+DENSITY_TABLE ?= build/datasheet/density_against_input.txt
+LOOP_GAIN_DATA ?= build/datasheet/int1_loop_gain.dat
+
+.PHONY: spectrum-test plots-test plots
+
+spectrum-test: setup
+	tclsh tests/spectrum.test
+
+plots-test: setup
+	tclsh tests/plots.test
+
+plots: setup
+	@mkdir -p build/plots
+	tclsh scripts/plots.tcl spectrum $(SPECTRUM_BITS) build/plots/spectrum.png
+	tclsh scripts/plots.tcl sndr $(SNDR_TABLE) build/plots/sndr.png
+	tclsh scripts/plots.tcl density $(DENSITY_TABLE) build/plots/density.png
+	tclsh scripts/plots.tcl loop_gain $(LOOP_GAIN_DATA) build/plots/int1_loop_gain.png
+
+# DECIMATOR
+# self-checking bench, Icarus reset test and the OpenROAD flow, each run once
+.PHONY: decimator
+decimator: setup
+	@status=0; \
+	for bench in decimator decimator_reset decimator_flow; do \
+		signoff sim signoff/elkwave.toml $$bench --corner tt --samples 0 || status=1; \
+	done; \
+	exit $$status
+
+# REAL-NUMBER MODEL
+# block runs, SNDR, SFDR and the level sweep at typical, int1 extracted
+.PHONY: model
+model: setup layout
+	signoff sim signoff/elkwave.toml model --corner tt --samples 0

@@ -369,6 +369,12 @@ if op_valid > 0.5
   let tic_ph = 180/pi*cph(tic)
   let thc_ph = 180/pi*cph(thc)
 
+* LOOP-GAIN DATA
+* Frequency, then |T| in dB and its phase in degrees, integrating and holding, for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  wrdata int1_loop_gain.dat ti_db ti_ph th_db th_ph
+
 * OTA GAIN
 * The OTA's own gain with its integrating-phase load, output over input at its pins, at 10 Hz
   let ota = (v(xiv.x1p) - v(xiv.x1n))/(v(xiv.xp) - v(xiv.xn))

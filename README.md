@@ -14,7 +14,7 @@ Elkwave is a second-order, single-bit, switched-capacitor delta-sigma modulator 
 
 ## Results
 
-The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. The figures below are from the run of `make test` on a clean clone of commit e7b93d2 (see the design notes, CI run). Integrator 1 is extracted from its layout wherever it appears (loop, start-up, settling, and the loop-gain bench's clocked copy); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure.
+The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. The figures below are from the run of `make test` on a clean clone of commit e7b93d2 (see the design notes, CI run). Integrator 1 is extracted from its layout wherever it appears (loop, start-up, settling, and the loop-gain bench's clocked copy); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure. The model and decimator rows are from single `signoff sim` runs (`make model`, `make decimator`), not yet from CI.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -32,6 +32,10 @@ The whole circuit runs on transistors at every corner, with integrator 1 drawn a
 | Comparator resolve time, 1 mV (ns) | at most 5 | 0.788 | 1.352 | 1.616 | 0.502 | schematic |
 | Gap between phases (ns) | 0.5 to 1.5 | 0.803 | 1.236 | 1.256 | 0.556 | schematic |
 | Early-phase lead, least and most (ns) | 0.2 to 0.5 | 0.294, 0.294 | 0.411, 0.413 | 0.436, 0.439 | 0.222, 0.222 | schematic |
+| SNDR at -6 dBFS, 0 to 500 kHz (dB) | at least 60 | 54.99 (ideal loop 55.20) | | | | model, single run |
+| SFDR at -6 dBFS (dB) | at least 70 | 75.29 | | | | model, single run |
+| Decimator: mismatched words, unknown outputs, route violations | 0 | 0, 0, 0 | | | | RTL and routed flow, single runs |
+| Decimator slack, setup and hold, slow and fast (ns) | at least 0 | 9.629, 0.287 (slow); 9.849, 0.122 (fast) | | | | routed flow, single run |
 
 The int1 loop-gain figures are taken at the clocked operating point of the extracted cell, with the OTA's schematic sub-blocks in the AC copies. Integrator 1's layout is 318.2 x 177.6 um (56,527 um2) and passes DRC and LVS (`signoff/int1.toml`). `doc/design-notes.md` gives the rest of the figures, the crossings and the failures met, and `doc/design_review.rst` the review findings and their tests.
 
@@ -46,7 +50,7 @@ make typical
 make test
 ```
 
-Both install the Debian packages they need (tcl, tcllib) when they are missing. The project needs these tools on the machine: `signoff` (the sign-off command, which also runs KLayout's DRC, Magic and netgen), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE` for the layout script, GNU make and tclsh. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, with its reason.
+Both install the Debian packages they need (tcl, tcllib, gnuplot-nox) when they are missing. The project needs these tools on the machine: `signoff` (the sign-off command, which also runs KLayout's DRC, Magic and netgen), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE` for the layout script, Icarus Verilog 13 for the model and the decimator's benches, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` for the decimator's flow, GNU make and tclsh. `make test` also runs the SNDR measurement's and the plot script's tests and prints their counts. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, with its reason.
 
 ## Ports
 
@@ -70,4 +74,7 @@ Both install the Debian packages they need (tcl, tcllib) when they are missing. 
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `sweeps/` | the crossings configuration, run by `make crossings` |
 | `tests/` | planted faults and test cases |
+| `model/` | the real-number model of the loop and its block-parameter runs |
+| `rtl/`, `tb/`, `flow/` | the sinc3 decimator, its benches and its OpenROAD flow |
+| `scripts/` | the SNDR measurement, the datasheet plots and the area estimate |
 | `doc/` | design review, design notes, layout picture |

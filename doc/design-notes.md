@@ -392,6 +392,44 @@ With the first-cut OTA1 the row missed at ss_hot. OTA2's tail crept by 2 to 4 % 
 
 The first startup deck fed ibias from a 10 uA ideal source while the supply was still at 0 V, so the operating point put ibias at 5.5 V. The source now ramps with the supply, as an off-chip reference on the same supply would.
 
+## Model
+
+`model/elkwave_model.sv` is the loop's difference equations, one update a clock cycle, with the specification's coefficients. Each integrator has a charge-transfer gain, a leak from its finite DC gain, a swing limit, slewing followed by linear settling in the time phase 2 allows, an input-referred offset and a Gaussian noise sample a cycle from a fixed seed. The comparator has an offset and a hysteresis. With no parameters it is the ideal loop. The `model` bench (`benches/model.tcl`) simulates the blocks at the corner first (`model/blocks.tcl`: int1 extracted, int2, the comparator and bias_gen, with their own short decks and a short .noise deck), writes the parameters into the run folder, then runs the model in Icarus at nine tone levels and measures each record with `scripts/spectrum.tcl`.
+
+| Figure (model, tt) | Limit | Corner's blocks | Ideal blocks |
+|---|---|---|---|
+| SNDR at -6 dBFS (dB) | at least 60 | 54.99 | 55.20 |
+| SFDR at -6 dBFS (dB) | at least 70 | 75.29 | 73.33 |
+| Peak SNDR (dB), at -2 dBFS | stretch, 66 | 56.51 | 56.52 |
+| Dynamic range (dB) | stretch, 68 | 62.60 | 62.83 |
+
+Run: `signoff sim signoff/elkwave.toml model --corner tt --samples 0`, about 6 minutes. The blocks gave int1 a gain of 1.0004, a leak of -0.0033, -1.0 mV of offset, a 1.23 ns time constant and 0.133 V/ns of slew, and int2 a gain of 0.979 and 2.05 ns. The other corners were not run before CI.
+
+The sndr row is out of reach of this loop, as the architecture's known limits and review finding R3 say. Three attempts, all from the run above: the corner's blocks give 54.99 dB, ideal blocks 55.20 dB, and the best tone level (-2 dBFS) 56.51 dB. The row stays in the pending list.
+
+The `agreement` bench runs the loop deck on transistors (int1 extracted) at 0.2519 V, the middle of a count plateau (R8), and the model with the same corner's block parameters from reset. At ss_cold both gave the same density (delta 0). It also prints the model's density with 2 mV more int1 offset.
+
+The planted circuit fault `tests/faults/bias_gen_reference_oversized.patch` makes bias_gen's PMOS reference diode eight units wide, so every current mirrored from vbp falls to about an eighth. The model then gives -4.7 dB of SNDR and 0.5 dB of SFDR at tt, so the sfdr row catches it.
+
+## SNDR measurement
+
+`scripts/spectrum.tcl` measures a single-bit record (1 as +1, 0 as -1) with tcllib's FFT under a Hann window. The signal is the tone bin and one bin on each side, DC is bins 0 and 1, and the band is bins 0 to 500 kHz. On the ideal loop the rectangular window gave 54.97 dB and Hann 55.05 dB, so the shaped noise did not leak measurably with a coherent tone, but Hann is kept because a record that is not periodic (settling after reset) leaks through rectangular sidelobes. `tests/spectrum.test` runs 25 cases: a tone in noise of known SNDR (55.09 dB against 54.99), a -70 dBc third harmonic (69.997 dB of SFDR), the worst-corner pick in both orders, and empty, truncated, cut and garbled records, which must fail. `tests/plots.test` runs 14 cases of the plot script. Both print their counts in `make test`.
+
+## Decimator
+
+`rtl/sinc3_decimator.sv` is a Hogenauer sinc3 decimate-by-32 filter with 16-bit integrators and combs, which wrap modulo 2^16 and still give the 0 to 32768 sum exactly. The word is that sum less 16384 (R10). rst_n asserts asynchronously and is released through two flops.
+
+| Figure | Limit | Value |
+|---|---|---|
+| Mismatched words of 1085, with the R10 overload runs, model tones and random bits | 0 | 0 |
+| Unknown output bits in 5132 samples through two resets | 0 | 0 |
+| Route violations | 0 | 0 |
+| Setup slack, slow and fast, 5 % derate (ns) | at least 0 | 9.629, 9.849 |
+| Hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.287, 0.122 |
+| Cell area (um2) | | 14,659 |
+
+Runs: `make decimator` (the three benches through `signoff sim`), Icarus 13 and the stock OpenROAD flow for sg13g2_stdcell at 32 MHz, about 3 minutes. din has a 15 ns maximum and a 0.7 ns minimum input delay (1 ns less 0.3 ns of clock skew between the blocks, over the decimator's own 0.24 ns insertion delay). The worst setup path is the rst_n bound of 10 ns; register to register the slack is 25.1 ns. The planted fault `tests/faults/decimator_width_short.patch` makes the filter one bit too narrow, and the bench counts 37 failures, the words expected at +16384.
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges, outside CI, through `sweeps/crossings.toml`, which adds these corners to the sign-off configuration: ss_cold_hv (ss, 1.32 V, -40 C, wcs passives), ff_hot_lv (ff, 1.08 V, 85 C, bcs), ss_hot_bcs (ss, 1.08 V, 85 C, bcs passives against slow MOS) and ff_cold_wcs (ff, 1.32 V, -40 C, wcs passives against fast MOS). The noise bench takes each corner at 85 C, as its row does.
