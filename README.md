@@ -32,8 +32,8 @@ The whole circuit runs on transistors at every corner, with integrator 1 drawn a
 | Comparator resolve time, 1 mV (ns) | at most 5 | 0.788 | 1.352 | 1.616 | 0.502 | schematic |
 | Gap between phases (ns) | 0.5 to 1.5 | 0.803 | 1.236 | 1.256 | 0.556 | schematic |
 | Early-phase lead, least and most (ns) | 0.2 to 0.5 | 0.294, 0.294 | 0.411, 0.413 | 0.436, 0.439 | 0.222, 0.222 | schematic |
-| SNDR at -6 dBFS, 0 to 500 kHz (dB) | at least 60 | 54.99 (ideal loop 55.20) | | | | model, single run |
-| SFDR at -6 dBFS (dB) | at least 70 | 75.29 | | | | model, single run |
+| SNDR at -6 dBFS, 0 to 500 kHz (dB) | at least 60 | 54.99 | 55.14 | 54.99 | 54.60 | model (ideal loop 55.20) |
+| SFDR at -6 dBFS (dB) | at least 70 | 75.29 | 76.01 | 74.43 | 75.24 | model |
 | Decimator: mismatched words, unknown outputs, route violations | 0 | 0, 0, 0 | | | | RTL and routed flow, single runs |
 | Decimator slack, setup and hold, slow and fast (ns) | at least 0 | 9.629, 0.287 (slow); 9.849, 0.122 (fast) | | | | routed flow, single run |
 

@@ -396,20 +396,30 @@ The first startup deck fed ibias from a 10 uA ideal source while the supply was 
 
 `model/elkwave_model.sv` is the loop's difference equations, one update a clock cycle, with the specification's coefficients. Each integrator has a charge-transfer gain, a leak from its finite DC gain, a swing limit, slewing followed by linear settling in the time phase 2 allows, an input-referred offset and a Gaussian noise sample a cycle from a fixed seed. The comparator has an offset and a hysteresis. With no parameters it is the ideal loop. The `model` bench (`benches/model.tcl`) simulates the blocks at the corner first (`model/blocks.tcl`: int1 extracted, int2, the comparator and bias_gen, with their own short decks and a short .noise deck), writes the parameters into the run folder, then runs the model in Icarus at nine tone levels and measures each record with `scripts/spectrum.tcl`.
 
-| Figure (model, tt) | Limit | Corner's blocks | Ideal blocks |
-|---|---|---|---|
-| SNDR at -6 dBFS (dB) | at least 60 | 54.99 | 55.20 |
-| SFDR at -6 dBFS (dB) | at least 70 | 75.29 | 73.33 |
-| Peak SNDR (dB), at -2 dBFS | stretch, 66 | 56.51 | 56.52 |
-| Dynamic range (dB) | stretch, 68 | 62.60 | 62.83 |
+| Figure (model) | Limit | tt | ss_hot | ss_cold | ff_cold | Ideal blocks |
+|---|---|---|---|---|---|---|
+| SNDR at -6 dBFS (dB) | at least 60 | 54.99 | 55.14 | 54.99 | 54.60 | 55.20 |
+| SFDR at -6 dBFS (dB) | at least 70 | 75.29 | 76.01 | 74.43 | 75.24 | 73.33 |
+| Peak SNDR (dB), at -2 dBFS | stretch, 66 | 56.51 | 56.57 | 56.97 | 56.50 | 56.52 |
+| Dynamic range (dB) | stretch, 68 | 62.60 | 62.52 | 62.70 | 62.78 | 62.83 |
+| Input noise from the noise deck at the corner's temperature (uV) | | 64.4 | 65.2 | 53.2 | 63.3 | |
+| int1 leak a cycle, offset (mV), tau (ns), slew (V/ns), swing (V) | | -0.0033, -1.00, 1.23, 0.133, 1.15 | -0.0050, -2.69, 1.31, 0.068, 1.01 | -0.0040, -1.60, 1.23, 0.095, 1.04 | -0.0035, -0.91, 1.12, 0.175, 1.28 | |
 
-Run: `signoff sim signoff/elkwave.toml model --corner tt --samples 0`, about 6 minutes. The blocks gave int1 a gain of 1.0004, a leak of -0.0033, -1.0 mV of offset, a 1.23 ns time constant and 0.133 V/ns of slew, and int2 a gain of 0.979 and 2.05 ns. The other corners were not run before CI.
+Runs: `signoff sim signoff/elkwave.toml model --corner CORNER --samples 0`, 6 to 7 minutes a corner, tone on bin 251 (30.64 kHz), 2^18 points. The block deck runs int1 extracted, loaded by int2 and the comparator, through 32 planned steps, and fits each integrator's gain, leak and offset by least squares over the first 14 steps; tau and slew come from the +0.33 V step. The noise comes from the noise bench's own deck at the corner's temperature. The comparator's offset and hysteresis read 0 at every corner, at the staircase's 0.5 mV resolution. The fitted int1 leak is negative at every corner (the steps grow slightly with the output level), which a finite DC gain can't produce, so the model takes the fitted leak as it is.
 
-The sndr row is out of reach of this loop, as the architecture's known limits and review finding R3 say. Three attempts, all from the run above: the corner's blocks give 54.99 dB, ideal blocks 55.20 dB, and the best tone level (-2 dBFS) 56.51 dB. The row stays in the pending list.
+The sndr row is out of reach of this loop, as the architecture's known limits and review finding R3 say. Three attempts: the corner's blocks give 54.60 to 55.14 dB (54.60 dB at ff_cold, the worst corner), ideal blocks 55.20 dB, and the best tone level (-2 dBFS) 56.50 to 56.97 dB. The row stays in the pending list.
 
-The `agreement` bench runs the loop deck on transistors (int1 extracted) at 0.2519 V, the middle of a count plateau (R8), and the model with the same corner's block parameters from reset. At ss_cold both gave the same density (delta 0). It also prints the model's density with 2 mV more int1 offset.
+The `agreement` bench runs the loop deck on transistors (int1 extracted) at 0.2519 V, the middle of a count plateau (R8), and the model with the same corner's block parameters from reset. At tt both counted 193 ones (0.7539) in 27 minutes, and at ss_cold both gave 0.7539 in 22 minutes. With 2 mV more int1 offset the model moves one count at tt (0.7578) and none at ss_cold. ss_hot and ff_cold were first run in CI.
 
 The planted circuit fault `tests/faults/bias_gen_reference_oversized.patch` makes bias_gen's PMOS reference diode eight units wide, so every current mirrored from vbp falls to about an eighth. The model then gives -4.7 dB of SNDR and 0.5 dB of SFDR at tt, so the sfdr row catches it.
+
+### Failure: block deck too slow, and swing read short
+
+The first block deck integrated with gear at a 50 ps step and took 5.3 minutes; trap at 0.2 ns took 2.4 minutes and moved the settling fit by under 0.5 %. Its plan never reached the negative rails, so the swing read 0.94 and 0.2 V, and the plan now takes 13 steps down.
+
+### Failure: the faulted model run stopped
+
+With the bias fault the 1 % settling measure failed and the dynamic range had no positive SNDR to extrapolate from, so the bench exited without figures. A step that never settles is now taken as slew-limited over the whole phase, and the dynamic range is left out when it can't be computed, so only its stretch row goes without a figure.
 
 ## SNDR measurement
 
@@ -429,6 +439,10 @@ The planted circuit fault `tests/faults/bias_gen_reference_oversized.patch` make
 | Cell area (um2) | | 14,659 |
 
 Runs: `make decimator` (the three benches through `signoff sim`), Icarus 13 and the stock OpenROAD flow for sg13g2_stdcell at 32 MHz, about 3 minutes. din has a 15 ns maximum and a 0.7 ns minimum input delay (1 ns less 0.3 ns of clock skew between the blocks, over the decimator's own 0.24 ns insertion delay). The worst setup path is the rst_n bound of 10 ns; register to register the slack is 25.1 ns. The planted fault `tests/faults/decimator_width_short.patch` makes the filter one bit too narrow, and the bench counts 37 failures, the words expected at +16384.
+
+### Failure: slack read as zero, and rst_n unconstrained
+
+OpenSTA's worst_slack_cmd returns seconds, so the first flow printed 0.000; the bench now reads `worst_slack -max` and `-min` in ns. With only a false path on rst_n, check_setup reported a missing input delay, so rst_n has an input delay, a 10 ns bound and a hold-only false path. The stock flow also took all eight cores, so it runs with NUM_CORES = 1.
 
 ## Crossings
 

@@ -1,0 +1,92 @@
+# Elkwave datasheet
+
+Elkwave is a second-order, single-bit, switched-capacitor delta-sigma modulator with a sinc3 decimate-by-32 filter, for the I and Q baseband ADCs of a low-power receiver on IHP SG13G2. It samples at 32 MHz with an oversampling ratio of 32, so its band is 0 to 500 kHz and its output is a 16-bit word at 1 MS/s. The loop uses the low forward-gain coefficients of the first stage of a 2-1-1 cascade (a_i1 = 1/3, a_f1 = -1/3, a_i2 = 3/5, a_f2 = -2/5) with fully delaying integrators and bottom-plate sampling, which gives NTF = (1 - z^-1)^2. Offsets are untrimmed.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V, one supply for the analog core |
+| clk | input | 32 MHz, 50 % duty, CMOS levels |
+| rst | input | active high; clears both integrators' differential charge and presets the comparator latch to 0 |
+| inp, inn | input | differential input, common mode 0.6 V, full scale 0.5 V differential |
+| refp, refn | input | reference, 0.85 V and 0.35 V |
+| ibias | input | 10 uA sunk by the IP |
+| dout | output | bitstream, valid at most 10 ns after the rising edge of clk, held at least 1 ns after the next rising edge |
+
+The decimator (`sinc3_decimator`) has clk, rst_n (asynchronous assert, released through two flops), din, word[15:0] and valid. The word is the sinc3 sum of din less 16384, in two's complement from -16384 to +16384, and valid is high for one clock cycle per word.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -40 to 85 C |
+| Corners | tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C, bcs passives) |
+| Input source | 500 Ohm per side; reference 50 Ohm per line |
+
+## Performance
+
+Sources: "extracted" is the whole modulator on transistors with integrator 1 extracted from its layout and the other blocks as schematics; "schematic" is a bench of schematic sub-blocks; "model" is the real-number model with each corner's block parameters. The transistor figures come from the CI run of commit e7b93d2, the model figures from `signoff sim ... model` at each corner, and the decimator figures from `make decimator`. Rows that miss stand in `signoff/pending` with their reasons.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| Ones density, 0.25 V DC, 256 cycles | 0.73 to 0.77 | 0.750 | 0.750 | 0.750 | 0.754 | extracted |
+| Ones density, five mismatch samples | 0.73 to 0.77 | 0.750 to 0.754 | | | | extracted |
+| Supply power (mW) | at most 1.5 at tt | 0.894 | 0.718 | 0.654 | 1.098 | extracted |
+| Start-up after the supply ramp (us) | at most 2 | 0.248 | 0.154 | 0.404 | 0.498 | extracted |
+| Latest dout edge after clk (ns) | at most 10 | 2.329 | 3.432 | 3.648 | 1.508 | extracted |
+| Earliest dout edge after clk (ns) | at least 1 | 2.021 | 3.091 | 3.140 | 1.363 | extracted |
+| int1 settling to 0.1 %, both polarities (ns) | at most 12 | 9.54 | 11.89 | 10.97 | 8.67 | extracted |
+| int1 DC gain (dB) | at least 55 | 54.42 | 51.24 | 55.19 | 57.02 | schematic, misses |
+| int1 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 67.9, 76.1, 96.6 | 69.2, 79.8, 91.9 | 70.3, 79.6, 95.2 | 66.7, 74.3, 97.0 | schematic |
+| int2 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 91.7, 70.8, 73.6 | 95.1, 72.2, 75.0 | 95.1, 72.2, 72.6 | 90.1, 68.3, 70.7 | schematic |
+| Input noise, 0 to 500 kHz at 85 C (uVrms) | at most 60 | 67.1 | 65.2 | 65.2 | 70.6 | schematic estimate from .noise, misses |
+| Comparator resolve time, 1 mV (ns) | at most 5 | 0.788 | 1.352 | 1.616 | 0.502 | schematic |
+| SNDR at -6 dBFS, 0 to 500 kHz (dB) | at least 60 | 54.99 | 55.14 | 54.99 | 54.60 | model, misses |
+| SFDR at -6 dBFS (dB) | at least 70 | 75.29 | 76.01 | 74.43 | 75.24 | model |
+| Peak SNDR (dB) | stretch, 66 | 56.51 | 56.57 | 56.97 | 56.50 | model |
+| Dynamic range (dB) | stretch, 68 | 62.60 | 62.52 | 62.70 | 62.78 | model |
+| Model against transistors, ones density at 0.2519 V | within 0.01 | 0 | | 0 | | model and extracted |
+| Decimator words mismatched, unknown outputs, route violations | 0 | 0, 0, 0 | | | | RTL, routed flow |
+| Decimator setup and hold slack, slow and fast, 5 % derate (ns) | at least 0 | 9.629, 0.287 (slow); 9.849, 0.122 (fast) | | | | routed flow |
+
+The SNDR row is beyond this loop alone: the ideal difference equations give 55.20 dB at -6 dBFS and 56.5 dB at best, so the 60 dB row and the stretch rows need the 2-1 cascade. The tone is coherent on bin 251 (30.64 kHz) of 2^18 points under a Hann window.
+
+## Curves
+
+Output spectrum at -6 dBFS, model at tt:
+
+![Output spectrum at -6 dBFS](datasheet_spectrum.png)
+
+SNDR against input level, model at tt:
+
+![SNDR against input level](datasheet_sndr.png)
+
+Ones density against DC input, model at tt, with the two transistor points at tt (0.25 V from the loop bench, 0.2519 V from the agreement bench):
+
+![Ones density against DC input](datasheet_density.png)
+
+Integrator 1 loop gain in both phases, at tt (AC copies of the schematic sub-blocks at the clocked operating point of the extracted cell):
+
+![Integrator 1 loop gain](datasheet_int1_loop_gain.png)
+
+Integrator 1 layout:
+
+![Integrator 1 layout](int1_layout.png)
+
+The plots are made by `scripts/plots.tcl` (`make plots`) from files that `scripts/datasheet_data.tcl` writes from a model run (`tclsh scripts/datasheet_data.tcl build/signoff/elkwave.sim.model/spec/model/tt build/datasheet 0.25=0.75 0.2519=0.75391`) and from the `int1_loop_gain.dat` that `int1_loop_gain` writes in its run folder. The density sweep on transistors has not been run beyond these two points.
+
+## Area
+
+| Block | Area (um2) | Source |
+|---|---|---|
+| int1 | 56,527 | drawn (318.2 x 177.6 um) |
+| int2 | 29,228 | estimate |
+| clock_gen | 8,302 | estimate |
+| bias_gen | 3,212 | estimate |
+| comparator | 462 | estimate |
+| sinc3_decimator | 14,659 | standard cells in the routed flow (48,609 um2 die) |
+| Total | about 112,400 | |
+
+The estimates come from `tclsh scripts/area.tcl 56527`, which sums each block's device areas and scales them by int1's ratio of drawn area to device area (8.2). Block-to-block routing is not included.
