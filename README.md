@@ -14,7 +14,7 @@ Elkwave is a second-order, single-bit, switched-capacitor delta-sigma modulator 
 
 ## Results
 
-The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. The figures below are from the run of `make test` on a clean clone of commit e7b93d2 (see the design notes, CI run). Integrator 1 is extracted from its layout wherever it appears (loop, start-up, settling, and the loop-gain bench's clocked copy); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure. The model and decimator rows are from single `signoff sim` runs (`make model`, `make decimator`), not yet from CI.
+The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. The figures below are from the run of `make test` on a clean clone of commit e7b93d2 (see the design notes, CI run). Integrator 1 is extracted from its layout wherever it appears (loop, start-up, settling, and the loop-gain bench's clocked copy); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure. The model rows are from the CI run of commit b4a46a6, which gave the same figures as single `signoff sim` runs, and so are the decimator rows (the same as `make decimator`). Model and transistors agree on the ones density at 0.2519 V at every corner (193 ones each).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The whole circuit runs on transistors at every corner, with integrator 1 drawn a
 | Decimator: mismatched words, unknown outputs, route violations | 0 | 0, 0, 0 | | | | RTL and routed flow, single runs |
 | Decimator slack, setup and hold, slow and fast (ns) | at least 0 | 9.629, 0.287 (slow); 9.849, 0.122 (fast) | | | | routed flow, single run |
 
-The int1 loop-gain figures are taken at the clocked operating point of the extracted cell, with the OTA's schematic sub-blocks in the AC copies. Integrator 1's layout is 318.2 x 177.6 um (56,527 um2) and passes DRC and LVS (`signoff/int1.toml`). `doc/design-notes.md` gives the rest of the figures, the crossings and the failures met, and `doc/design_review.rst` the review findings and their tests.
+The int1 loop-gain figures are taken at the clocked operating point of the extracted cell, with the OTA's schematic sub-blocks in the AC copies. Integrator 1's layout is 318.2 x 177.6 um (56,527 um2) and passes DRC and LVS (`signoff/int1.toml`). `doc/datasheet.md` is the datasheet, with the main curves and the area. `doc/design-notes.md` gives the rest of the figures, the crossings and the failures met, and `doc/design_review.rst` the review findings and their tests.
 
 ![Integrator 1 layout](doc/int1_layout.png)
 

@@ -27,7 +27,7 @@ The decimator (`sinc3_decimator`) has clk, rst_n (asynchronous assert, released 
 
 ## Performance
 
-Sources: "extracted" is the whole modulator on transistors with integrator 1 extracted from its layout and the other blocks as schematics; "schematic" is a bench of schematic sub-blocks; "model" is the real-number model with each corner's block parameters. The transistor figures come from the CI run of commit e7b93d2, the model figures from `signoff sim ... model` at each corner, and the decimator figures from `make decimator`. Rows that miss stand in `signoff/pending` with their reasons.
+Sources: "extracted" is the whole modulator on transistors with integrator 1 extracted from its layout and the other blocks as schematics; "schematic" is a bench of schematic sub-blocks; "model" is the real-number model with each corner's block parameters. The transistor figures come from the CI run of commit e7b93d2, the model and agreement figures from the CI run of commit b4a46a6 (the same as single `signoff sim` runs of the model), and the decimator figures from the same CI run. Rows that miss stand in `signoff/pending` with their reasons.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ Sources: "extracted" is the whole modulator on transistors with integrator 1 ext
 | SFDR at -6 dBFS (dB) | at least 70 | 75.29 | 76.01 | 74.43 | 75.24 | model |
 | Peak SNDR (dB) | stretch, 66 | 56.51 | 56.57 | 56.97 | 56.50 | model |
 | Dynamic range (dB) | stretch, 68 | 62.60 | 62.52 | 62.70 | 62.78 | model |
-| Model against transistors, ones density at 0.2519 V | within 0.01 | 0 | | 0 | | model and extracted |
+| Model against transistors, ones density at 0.2519 V | within 0.01 | 0 | 0 | 0 | 0 | model and extracted |
 | Decimator words mismatched, unknown outputs, route violations | 0 | 0, 0, 0 | | | | RTL, routed flow |
 | Decimator setup and hold slack, slow and fast, 5 % derate (ns) | at least 0 | 9.629, 0.287 (slow); 9.849, 0.122 (fast) | | | | routed flow |
 

@@ -409,7 +409,7 @@ Runs: `signoff sim signoff/elkwave.toml model --corner CORNER --samples 0`, 6 to
 
 The sndr row is out of reach of this loop, as the architecture's known limits and review finding R3 say. Three attempts: the corner's blocks give 54.60 to 55.14 dB (54.60 dB at ff_cold, the worst corner), ideal blocks 55.20 dB, and the best tone level (-2 dBFS) 56.50 to 56.97 dB. The row stays in the pending list.
 
-The `agreement` bench runs the loop deck on transistors (int1 extracted) at 0.2519 V, the middle of a count plateau (R8), and the model with the same corner's block parameters from reset. At tt both counted 193 ones (0.7539) in 27 minutes, and at ss_cold both gave 0.7539 in 22 minutes. With 2 mV more int1 offset the model moves one count at tt (0.7578) and none at ss_cold. ss_hot and ff_cold were first run in CI.
+The `agreement` bench runs the loop deck on transistors (int1 extracted) at 0.2519 V, the middle of a count plateau (R8), and the model with the same corner's block parameters from reset. At tt both counted 193 ones (0.7539) in 27 minutes, and at ss_cold both gave 0.7539 in 22 minutes. With 2 mV more int1 offset the model moves one count at tt (0.7578) and none at ss_cold. In the CI run of commit b4a46a6 all four corners counted 193 ones on both (delta 0), and the model gave the same SNDR and SFDR as the single runs above.
 
 The planted circuit fault `tests/faults/bias_gen_reference_oversized.patch` makes bias_gen's PMOS reference diode eight units wide, so every current mirrored from vbp falls to about an eighth. The model then gives -4.7 dB of SNDR and 0.5 dB of SFDR at tt, so the sfdr row catches it.
 
