@@ -110,10 +110,18 @@ cw_vcmo vcmo 0 40f
 xpos vdd vss p1s p1bs p1es p1ebs p2s p2bs p2es p2ebs vss vdd p2s p2bs rstss rstsbs xpp xpn stepper vdiff={vin}
 xneg vdd vss p1s p1bs p1es p1ebs p2s p2bs p2es p2ebs p2s p2bs vss vdd rstss rstsbs xnp xnn stepper vdiff={-vin}
 
+* MEASUREMENT GRID
+* Breakpoints every 20 ps from just before the measured phase 2 hold every step there under 10 ps,
+* while the ten reset cycles before it run at the solver's own step. Without them the 0.2 ns bound
+* reads the settling 0.12 ns early at tt. A 10 ps bound over the whole run gave the same settling
+* times as this grid within 2 ps at tt and ss_hot, in three times the CPU time.
+vgrid grid 0 pulse(0 1 {cycles*period+tp2-0.2n} 20p 20p 20p 80p)
+rgrid grid 0 1meg
+
 .control
 set num_threads=1
 save vdd xpp xpn xnp xnn p2s p2es
-tran 10p 346n
+tran 0.2n 346n
 
 let half = v(vdd)[0]/2
 
