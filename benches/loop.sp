@@ -45,7 +45,8 @@ xdut vdd vss clk rst inp inn refp refn ibias dout elkwave
 * decimator flip-flop input and 30 fF of wire
 cdout dout 0 32f
 
-.tran 0.5n 8.6u
+* The last counted cycle ends near 8.22 us, so the run stops at 8.3 us.
+.tran 0.5n 8.3u
 .csparam vsup={vdd}
 .csparam period={period}
 .csparam tclk={tclk}
@@ -117,7 +118,7 @@ let dout_delay_ns = latest*1e9
 let dout_hold_ns = earliest*1e9
 let release_ns = trel*1e9
 * a count that runs past the transient prints no density and no power, so its rows fail
-if last < 8.59u
+if last < 8.3u
   echo ones = $&ones
   echo ones_density = $&ones_density
   echo power_mw = $&power_mw
