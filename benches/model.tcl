@@ -62,12 +62,15 @@ proc main {} {
     close $channel
 
     # MODEL RUNS
-    set corner [sweep [runs::compile corner $parameters] corner $bin]
-    set ideal [sweep [runs::compile ideal {}] ideal $bin]
+    # The ideal blocks are the same at every corner, so their sweep runs at the typical corner only.
+    set sets [list {} [sweep [runs::compile corner $parameters] corner $bin]]
+    if {[blocks::env SIGNOFF_CORNER] eq "tt"} {
+        lappend sets ideal_ [sweep [runs::compile ideal {}] ideal $bin]
+    }
 
     # FIGURES
     foreach key {sndr_db sfdr_db peak_sndr_db dynamic_range_db peak_level_dbfs} {
-        foreach prefix {{} ideal_} set [list $corner $ideal] {
+        foreach {prefix set} $sets {
             if {[dict exists $set $key]} {
                 figure $prefix$key [dict get $set $key]
             }
