@@ -38,11 +38,23 @@ build/layout/int1.gds: layout/int1.py layout/netlist.py cells/int1.spice
 	$(PYTHON_EXE) layout/int1.py cells/int1.spice $@
 
 # SIGN-OFF OF EVERY CONFIGURATION
+# The whole circuit's configuration takes every core. The others are short and run beside it on
+# two more, which costs its long runs less than running them after it.
+MAIN_CONFIG := signoff/elkwave.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+SIDE_JOBS ?= 2
+
 test: setup layout
 	@mkdir -p build
-	@status=0; \
+	@status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+		signoff run $$config -j $(SIDE_JOBS) > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	signoff run $(MAIN_CONFIG) -j $(JOBS) | tee build/$$(basename $(MAIN_CONFIG) .toml).signoff.log || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	for config in $(CONFIGS); do \
-		signoff run $$config -j $(JOBS) | tee build/$$(basename $$config .toml).signoff.log || status=1; \
 		tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	tclsh tests/spectrum.test || status=1; \
@@ -54,6 +66,17 @@ test: setup layout
 # threshold and gm/Id against length, and transmission-gate resistance
 sweep: setup
 	signoff sim signoff/elkwave.toml device_sweep --corner tt,ss_cold,ss_hot,ff_cold
+
+# DENSITY SWEEP
+# ones density of the whole modulator against DC input at typical, int1 extracted, outside CI;
+# the datasheet's density plot takes these points beside the model's. The loop's rows hold 0.25 V,
+# so every other input misses them and signoff sim exits 1; the points script fails instead when a
+# run gave no density.
+DENSITY_INPUTS := -0.4,-0.3,-0.2,-0.1,0,0.1,0.2,0.3,0.4
+.PHONY: density-sweep
+density-sweep: setup layout
+	-signoff sim signoff/elkwave.toml loop --corner tt --samples 0 --at vin=$(DENSITY_INPUTS) -j $(JOBS) --out build/density
+	tclsh scripts/density_points.tcl build/density/spec/values.csv $(DENSITY_INPUTS) | tee build/density/points.txt
 
 # CROSSINGS
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
