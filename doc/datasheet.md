@@ -63,7 +63,7 @@ SNDR against input level, model at tt:
 
 ![SNDR against input level](datasheet_sndr.png)
 
-Ones density against DC input, model at tt, with the two transistor points at tt (0.25 V from the loop bench, 0.2519 V from the agreement bench):
+Ones density against DC input at tt, the model beside the whole modulator on transistors with int1 extracted. The transistor points from -0.4 to 0.4 V come from `make density-sweep`, 0.25 V from the loop bench and 0.2519 V from the agreement bench. Over the eleven points the two agree exactly except at 0.2 V, where the model counts one more of 256 (0.7031 against 0.6992):
 
 ![Ones density against DC input](datasheet_density.png)
 
@@ -75,7 +75,7 @@ Integrator 1 layout:
 
 ![Integrator 1 layout](int1_layout.png)
 
-The plots are made by `scripts/plots.tcl` (`make plots`) from files that `scripts/datasheet_data.tcl` writes from a model run (`tclsh scripts/datasheet_data.tcl build/signoff/elkwave.sim.model/spec/model/tt build/datasheet 0.25=0.75 0.2519=0.75391`) and from the `int1_loop_gain.dat` that `int1_loop_gain` writes in its run folder. The density sweep on transistors has not been run beyond these two points.
+The plots are made by `scripts/plots.tcl` (`make plots`) from files that `scripts/datasheet_data.tcl` writes from a model run and the transistor points, and from the `int1_loop_gain.dat` that `int1_loop_gain` writes in its run folder. The density plot was made with `tclsh scripts/datasheet_data.tcl MODEL_RUN build/datasheet $(cat build/density/points.txt) 0.25=0.75 0.2519=0.75391`, where MODEL_RUN is the folder of a `signoff sim signoff/elkwave.toml model --corner tt` run and `build/density/points.txt` is written by `make density-sweep` (nine loop runs at tt, about 16 minutes of CPU each).
 
 ## Area
 
