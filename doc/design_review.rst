@@ -21,12 +21,12 @@ These are the faults found in the Elkwave plan before any circuit was simulated,
      - The single-bit quantizer's third harmonic rises about 12 dB an octave, so a tone above about 120 kHz fails the 70 dB SFDR row even with ideal blocks, and the figure depends on record length and spur definition.
      - blocks sfdr for high tones
      - One fixed test: a coherent tone on a prime bin near 31 kHz at -6 dBFS, 2^18 samples, SFDR from the largest in-band spur.
-     - Pending: the real-number model bench.
+     - Done: ``benches/model.tcl`` measures this tone at every corner (row sfdr, 74.43 to 76.01 dB in the model), with the ideal blocks beside it at tt, and ``tests/spectrum.test`` holds a synthetic -70 dBc third harmonic. The sweep of SFDR against tone frequency for the datasheet is not built (pending as sfdr_against_tone_frequency).
    * - R3
      - The ideal loop gives 55 dB SQNR at -6 dBFS and 56 dB at best, below the 60 dB SNDR row and the 66 dB and 68 dB stretch rows.
      - blocks sndr
      - None within this loop. The rows stay, unmet, with their best figure, after three recorded attempts.
-     - Pending: the real-number model bench.
+     - Done: ``benches/model.tcl`` prints the ideal blocks' figures at tt (55.20 dB at -6 dBFS, 56.52 dB at best). The three attempts are recorded in ``doc/design-notes.md`` and in the row's out_of_reach, and sndr stays in the pending list.
    * - R4
      - In the hold phase the feedback factor rises from about 0.5 to 0.9 and the load falls, so crossover rises 3 to 4.5 times. With its second pole placed for phase 2 alone, int2 holds x2 with 21 to 30 degrees of margin at ff_cold while the comparator fires.
      - risks ones_density
@@ -51,17 +51,17 @@ These are the faults found in the Elkwave plan before any circuit was simulated,
      - At exactly 0.25 V x2 ties at zero in 32 of 256 cycles, so a model that resolves ties differently from the transistors can miss the 0.01 agreement limit by the tie rule alone.
      - risks model_agreement
      - The model takes int1's offset from the same corner's block runs, and the agreement bench uses 0.2519 V.
-     - Pending: the model and the agreement bench.
+     - Done: ``benches/agreement.tcl`` runs the loop deck at 0.2519 V and the model with the corner's block parameters and int1 offset, at every corner (row model_agreement), and prints the model with 2 mV more offset (one count at tt).
    * - R9
      - dout can move up to about 7 ns after the rising edge of clk at ss_cold, and later for a tiny x2, not 1 to 4 ns.
      - costs margin
      - dout is valid at most 10 ns after the rising edge of clk, and the decimator's flow constrains din to match.
-     - Done: ``benches/loop.sp`` prints the latest dout edge after clk (project row dout_delay). The flow's SDC is pending with the decimator.
+     - Done: ``benches/loop.sp`` prints the latest dout edge after clk (project row dout_delay). ``flow/decimator.sdc`` gives din a 15 ns maximum input delay.
    * - R10
      - A positive overload holds dout at 1 for 94 cycles or more, and the 16-bit word of a kernel that sums to 32768 wraps to -32768.
      - latent
      - The word is the sum of din less 16384, from -16384 to +16384.
-     - Pending: the decimator bench, with 128 ones then 128 zeros and the reverse.
+     - Done: ``tb/sinc3_decimator_tb.sv`` runs 128 ones then 128 zeros and the reverse, and checks every word against the filter's equation (row decimator_bench).
    * - R11
      - The CPU time of the whole-loop transients was estimated, not measured, and could bring the slowest run near signoff's time-out.
      - risks a time-out
@@ -71,7 +71,7 @@ These are the faults found in the Elkwave plan before any circuit was simulated,
      - dout holds for only 1 ns after the next rising edge of clk, but a single 15 ns input delay on din sets both the latest and the earliest arrival. With 1.2 ns of clock latency in the decimator, new data at 1.1 ns would break hold while the timing tool reports about 14 ns of slack.
      - risks the decimator's hold rows
      - The decimator's SDC gives din a maximum input delay of 15 ns and a minimum of 1 ns less the clock skew between the blocks. The loop bench checks dout's hold at ff_cold.
-     - Done in part: ``benches/loop.sp`` prints the earliest dout edge after clk (project row dout_hold, ff_cold). The SDC rule is pending with the decimator's flow.
+     - Done: ``benches/loop.sp`` prints the earliest dout edge after clk (project row dout_hold, ff_cold), and ``flow/decimator.sdc`` gives din a minimum input delay of 1 ns less 0.3 ns of clock skew between the blocks.
 
 Review of the first cut
 -----------------------
