@@ -66,7 +66,7 @@ These are the faults found in the Elkwave plan before any circuit was simulated,
      - The CPU time of the whole-loop transients was estimated, not measured, and could bring the slowest run near signoff's time-out.
      - risks a time-out
      - Each loop run is measured at tt and ss_cold, kept under 15 min, and the bench's minutes are set from it.
-     - Measured, and over the aim: with int1 extracted each loop run takes about 20 min with eight runs sharing eight cores (7 min on the schematic), the bench's ``minutes`` is 45, and CI's wall time is in ``doc/design-notes.md`` (pending as ci_time).
+     - Measured, and over the aim: with int1 extracted each loop run takes about 16 min of CPU with eight runs sharing eight cores (7 min on the schematic), the bench's ``minutes`` is 45, and CI's wall time is in ``doc/design-notes.md`` (68 min in the CI run of commit 3a78fff, pending as ci_time).
    * - R12
      - dout holds for only 1 ns after the next rising edge of clk, but a single 15 ns input delay on din sets both the latest and the earliest arrival. With 1.2 ns of clock latency in the decimator, new data at 1.1 ns would break hold while the timing tool reports about 14 ns of slack.
      - risks the decimator's hold rows
@@ -132,3 +132,28 @@ The first cut was reviewed by reading every cell and bench and by running the la
      - breaks the defined initial state (R6, R8)
      - An enable latch in the comparator follows reset only while p1 is low, and a second tail device keeps the StrongARM off until the first p1 after release.
      - Done: ``benches/loop.sp`` prints ``reset_state``, the dout level after release and before the first decision, which the own row reset_state holds at 0 at every corner and in the mismatch samples.
+
+Review of the drawn integrator, the model and the decimator
+-----------------------------------------------------------
+
+This review read the drawn integrator, the model, the measurement and the decimator, and timed the long benches. The rows below are those that the work on CI's time has taken up so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 25 26
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - The extracted int1 holds 420 MOS instances against 40 in the schematic, so one loop run took 32.5 minutes of CPU at tt extracted against 7 on the schematic, and CI runs thirteen of them. A clean-clone run of commit e60c7e6 took 139 minutes, past the 120-minute limit, partly because runs started in the configuration's order and the agreement runs came last. KLU took 630 s against 753 s on a 64-cycle slice of the loop.
+     - blocks landing
+     - Long benches first, fewer and wider fingers where matching allows, every long deck timed.
+     - In part: each long bench's CPU time, the KLU trials and CI's wall time are in ``doc/design-notes.md`` (CI time, CI run), and ``signoff/int1.toml`` runs beside the whole circuit. KLU moved the loop's counts, so only the start-up deck uses it. signoff orders runs by the locked rows, so the agreement runs still start about 30 minutes in. The redrawn int1 is still to come, and CI's time stays pending as ci_time.
+   * - R30
+     - int1_settle's ``tran 10p 346n`` caps every step at 10 ps over the whole run, so it takes about 7 minutes of CPU a corner extracted, in both configurations.
+     - costs CI time
+     - A step bound only where settling is measured.
+     - Done: a breakpoint every 20 ps from just before the measured phase 2 holds the steps there under 10 ps. It gave 9.538 and 11.890 ns at tt and ss_hot against 9.536 and 11.889 ns, in about 2 minutes of CPU a corner (CI run of commit 3a78fff).

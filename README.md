@@ -14,7 +14,7 @@ Elkwave is a second-order, single-bit, switched-capacitor delta-sigma modulator 
 
 ## Results
 
-The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. The figures below are from the run of `make test` on a clean clone of commit e7b93d2 (see the design notes, CI run). Integrator 1 is extracted from its layout wherever it appears (loop, start-up, settling, and the loop-gain bench's clocked copy); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure. The model rows are from the CI run of commit b4a46a6, which gave the same figures as single `signoff sim` runs, and so are the decimator rows (the same as `make decimator`). Model and transistors agree on the ones density at 0.2519 V at every corner (193 ones each).
+The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. The figures below are from the run of `make test` on a clean clone of commit 3a78fff (see the design notes, CI run), which reproduced those of the earlier CI runs. Integrator 1 is extracted from its layout wherever it appears (loop, start-up, settling, agreement, the model's block runs, and the loop-gain bench's clocked copy); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure. Model and transistors agree on the ones density at 0.2519 V at every corner (193 ones each), and at tt over a sweep from -0.4 to 0.4 V within one count of 256 (`make density-sweep`, outside CI).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -43,14 +43,14 @@ The int1 loop-gain figures are taken at the clocked operating point of the extra
 
 ## Quick start
 
-The first command draws integrator 1, then runs the whole modulator on transistors at typical, with integrator 1 extracted, and prints its ones density (`ones_density`) and supply power (`power_mw`), in about 20 minutes on one core. The second runs the tests that CI runs: the sign-off of every configuration in `signoff/` (`elkwave.toml` for the whole circuit, `int1.toml` for integrator 1's layout), then the pending list.
+The first command draws integrator 1, then runs the whole modulator on transistors at typical, with integrator 1 extracted, and prints its ones density (`ones_density`) and supply power (`power_mw`), in about 16 minutes on one core. The second runs the tests that CI runs: the sign-off of every configuration in `signoff/` (`elkwave.toml` for the whole circuit, `int1.toml` for integrator 1's layout), then the pending list.
 
 ```
 make typical
 make test
 ```
 
-Both install the Debian packages they need (tcl, tcllib, gnuplot-nox) when they are missing. The project needs these tools on the machine: `signoff` (the sign-off command, which also runs KLayout's DRC, Magic and netgen), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE` for the layout script, Icarus Verilog 13 for the model and the decimator's benches, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` for the decimator's flow, GNU make and tclsh. `make test` also runs the SNDR measurement's and the plot script's tests and prints their counts. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, with its reason.
+`make test` runs `signoff/int1.toml` on two cores beside `signoff/elkwave.toml`, and took 68 minutes on 8 cores in the run above. Both install the Debian packages they need (tcl, tcllib, gnuplot-nox) when they are missing. The project needs these tools on the machine: `signoff` (the sign-off command, which also runs KLayout's DRC, Magic and netgen), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE` for the layout script, Icarus Verilog 13 for the model and the decimator's benches, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` for the decimator's flow, GNU make and tclsh. `make test` also runs the SNDR measurement's and the plot script's tests and prints their counts. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make density-sweep` the loop at nine DC inputs at tt, both outside CI. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, with its reason.
 
 ## Ports
 

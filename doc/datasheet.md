@@ -27,7 +27,7 @@ The decimator (`sinc3_decimator`) has clk, rst_n (asynchronous assert, released 
 
 ## Performance
 
-Sources: "extracted" is the whole modulator on transistors with integrator 1 extracted from its layout and the other blocks as schematics; "schematic" is a bench of schematic sub-blocks; "model" is the real-number model with each corner's block parameters. The transistor figures come from the CI run of commit e7b93d2, the model and agreement figures from the CI run of commit b4a46a6 (the same as single `signoff sim` runs of the model), and the decimator figures from the same CI run. Rows that miss stand in `signoff/pending` with their reasons.
+Sources: "extracted" is the whole modulator on transistors with integrator 1 extracted from its layout and the other blocks as schematics; "schematic" is a bench of schematic sub-blocks; "model" is the real-number model with each corner's block parameters. Every figure in the table comes from the CI run of commit 3a78fff, which gave the same figures as the earlier CI runs of commits e7b93d2 (transistors) and b4a46a6 (model, agreement and decimator). Rows that miss stand in `signoff/pending` with their reasons.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|

@@ -332,7 +332,7 @@ The whole modulator on transistors with integrator 1 extracted from its layout a
 
 Run: the CI run of commit e7b93d2 (see CI run), extracted int1, with the supply straps in the top cell. The five mismatch samples at tt gave 193 ones once and 192 four times (0.754 and 0.750), and 0.858 to 0.944 mW. The same deck on the schematic gave 192 ones at every corner and 0.880 mW at tt, in about 7 minutes a run (`signoff sim signoff/elkwave.toml loop --corner CORNER --samples 0` before int1 took its layout key). The input common-mode range is from the previous CI run, before the straps. signoff's values.csv marks these rows "schematic", but each run's cells.spice holds int1 as extracted by Magic and the other blocks as schematics, and its report says so.
 
-The loop bench's `minutes` is 45, about 2.3 times its slowest run alone (19.5 minutes) and 1.5 times its slowest run in CI with other jobs on the machine. With int1 extracted the loop takes about three times as long as on the schematic, which is over the 15-minute aim of the design review's CPU budget (R11), so CI runs past its 30-minute aim (pending as ci_time). OTA1's input common mode over the run reaches 122 to 145 mV under vcmi at its low end, from the charge of the virtual-ground switches, and no row bounds it yet (R19, pending as int1_input_cm_bound).
+The loop bench's `minutes` is 45, about 2.8 times its slowest run in the table of CI time (15.8 minutes at tt). With int1 extracted the loop takes about three times as long as on the schematic, which is over the 15-minute aim of the design review's CPU budget (R11), so CI runs past its 30-minute aim (pending as ci_time). OTA1's input common mode over the run reaches 122 to 145 mV under vcmi at its low end, from the charge of the virtual-ground switches, and no row bounds it yet (R19, pending as int1_input_cm_bound).
 
 We checked the count once against the waveform. The tt run without the shunt (below), with the first comparator, also wrote dout out at every time point, and a short Tcl script outside the project read it at the same 256 instants with linear interpolation. It counted 191 ones, as the bench printed for that run.
 
@@ -374,7 +374,7 @@ The supply ramps from 0 to its corner value in 1 us with the clock running and r
 | Settling after the ramp, schematic, OTA1's tail and the reference only (us) | at most 2 | 0.279 | 0.248 | 0.654 | 0.373 |
 | Settling after the ramp, first cut (us) | at most 2 | 0.28 | 3.84 | 1.69 | 0.12 |
 
-Runs: `signoff sim signoff/elkwave.toml startup --corner CORNER --samples 0` on the final tree, int1 extracted, about 15 minutes a corner. The schematic row is from the previous deck, which read OTA1's tail, OTA2's tail and the reference by device, before int1 took its layout key. The first-cut row is from an earlier CI run. The crossings gave 0.22 to 0.40 us with the previous deck (see Crossings).
+Runs: `signoff sim signoff/elkwave.toml startup --corner CORNER --samples 0` on the final tree, int1 extracted, about 15 minutes a corner on the machine of that CI run (10 to 11 minutes of CPU on the machine of the CI time table, under KLU). The schematic row is from the previous deck, which read OTA1's tail, OTA2's tail and the reference by device, before int1 took its layout key. The first-cut row is from an earlier CI run. The crossings gave 0.22 to 0.40 us with the previous deck (see Crossings).
 
 ### Failure: the deck can't read OTA1's tail in the extracted int1
 
@@ -405,11 +405,20 @@ The first startup deck fed ibias from a 10 uA ideal source while the supply was 
 | Input noise from the noise deck at the corner's temperature (uV) | | 64.4 | 65.2 | 53.2 | 63.3 | |
 | int1 leak a cycle, offset (mV), tau (ns), slew (V/ns), swing (V) | | -0.0033, -1.00, 1.23, 0.133, 1.15 | -0.0050, -2.69, 1.31, 0.068, 1.01 | -0.0040, -1.60, 1.23, 0.095, 1.04 | -0.0035, -0.91, 1.12, 0.175, 1.28 | |
 
-Runs: `signoff sim signoff/elkwave.toml model --corner CORNER --samples 0`, 6 to 7 minutes a corner, tone on bin 251 (30.64 kHz), 2^18 points. The block deck runs int1 extracted, loaded by int2 and the comparator, through 32 planned steps, and fits each integrator's gain, leak and offset by least squares over the first 14 steps; tau and slew come from the +0.33 V step. The noise comes from the noise bench's own deck at the corner's temperature. The comparator's offset and hysteresis read 0 at every corner, at the staircase's 0.5 mV resolution. The fitted int1 leak is negative at every corner (the steps grow slightly with the output level), which a finite DC gain can't produce, so the model takes the fitted leak as it is.
+Runs: `signoff sim signoff/elkwave.toml model --corner CORNER --samples 0`, 6 to 7 minutes a corner when the ideal sweep ran at every corner (4.7 minutes at tt and 3.5 at ss_hot now, see CI time), tone on bin 251 (30.64 kHz), 2^18 points. The block deck runs int1 extracted, loaded by int2 and the comparator, through 32 planned steps, and fits each integrator's gain, leak and offset by least squares over the first 14 steps; tau and slew come from the +0.33 V step. The noise comes from the noise bench's own deck at the corner's temperature. The comparator's offset and hysteresis read 0 at every corner, at the staircase's 0.5 mV resolution. The fitted int1 leak is negative at every corner (the steps grow slightly with the output level), which a finite DC gain can't produce, so the model takes the fitted leak as it is.
 
 The sndr row is out of reach of this loop, as the architecture's known limits and review finding R3 say. Three attempts: the corner's blocks give 54.60 to 55.14 dB (54.60 dB at ff_cold, the worst corner), ideal blocks 55.20 dB, and the best tone level (-2 dBFS) 56.50 to 56.97 dB. The row stays in the pending list.
 
 The `agreement` bench runs the loop deck on transistors (int1 extracted) at 0.2519 V, the middle of a count plateau (R8), and the model with the same corner's block parameters from reset. At tt both counted 193 ones (0.7539) in 27 minutes, and at ss_cold both gave 0.7539 in 22 minutes. With 2 mV more int1 offset the model moves one count at tt (0.7578) and none at ss_cold. In the CI run of commit b4a46a6 all four corners counted 193 ones on both (delta 0), and the model gave the same SNDR and SFDR as the single runs above.
+
+`make density-sweep` runs the loop deck at tt with int1 extracted at nine DC inputs from -0.4 to 0.4 V, outside CI, and the datasheet plots the counts beside the model's with the tt block parameters.
+
+| DC input (V) | -0.4 | -0.3 | -0.2 | -0.1 | 0 | 0.1 | 0.2 | 0.3 | 0.4 |
+|---|---|---|---|---|---|---|---|---|---|
+| Ones of 256, transistors | 26 | 52 | 77 | 103 | 128 | 154 | 179 | 205 | 231 |
+| Ones of 256, model | 26 | 52 | 77 | 103 | 128 | 154 | 180 | 205 | 231 |
+
+Run: `make density-sweep` on commit 829e569, about 16 minutes of CPU a point, and the model from a `signoff sim signoff/elkwave.toml model --corner tt` run of the same tree. The two differ by one count at 0.2 V only. Supply power stayed between 0.892 and 0.895 mW over the sweep.
 
 The planted circuit fault `tests/faults/bias_gen_reference_oversized.patch` makes bias_gen's PMOS reference diode eight units wide, so every current mirrored from vbp falls to about an eighth. The model then gives -4.7 dB of SNDR and 0.5 dB of SFDR at tt, so the sfdr row catches it.
 
@@ -466,8 +475,51 @@ OpenSTA's worst_slack_cmd returns seconds, so the first flow printed 0.000; the 
 
 Runs: `signoff sim sweeps/crossings.toml BENCH --corner CORNER --samples 0` for each bench and corner, schematic, on the tree with the redesigned OTA1 and OTA2 and before int1 took its layout key. Every block works at every crossing. The misses are the two rows that already stand in the pending list: OTA1's DC gain when hot (51.5 and 51.9 dB, as at ss_hot) and the input noise. No new row was needed.
 
+## CI time
+
+CI's time is set by the thirteen whole-loop runs with int1 extracted (four corners, five mismatch samples, four agreement runs), whose netlist holds 420 MOS instances against 40 in the schematic. Without touching a circuit, row, corner or sample we cut each long bench where its figures allow, and ran the benches in a better order.
+
+| Bench, CPU time of one run (s) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| loop, default solver, 8.6 us | 968 | 883 | 903 | 923 |
+| loop, default solver, 8.3 us (kept) | 949 | | | |
+| loop, KLU, 8.6 us | 825 | 796 | 833 | 832 |
+| agreement, block runs and the loop at 0.2519 V | 1087 | | | |
+| startup, gear | 639 | 613 | 634 | 672 |
+| startup, gear and KLU (kept) | 584 | 572 | 594 | 621 |
+| int1_settle, 10 ps bound over 346 ns | 408 | 408 | | |
+| int1_settle, 0.2 ns bound alone | 82 | 89 | | |
+| int1_settle, 0.2 ns bound and a 20 ps breakpoint grid in the measured phase (kept) | 124 | 129 | | |
+| model, ideal sweep at tt only (kept) | 280 | 211 | | |
+| int1_loop_gain | 302 | | | |
+| int2_loop_gain | 175 | | | |
+| noise | 107 | | | |
+
+Runs: `signoff sim CONFIG BENCH --corner CORNER --samples 0`, each under `/usr/bin/time`, eight at a time on the 8-core machine, int1 extracted wherever it appears. A run took about the same wall time as CPU time. The same deck took 32.5 minutes of CPU at tt in an earlier CI run on another machine, so the benches' `minutes` keep a margin of 2.4 (startup) to 4.3 (model) over the times above.
+
+- KLU in the loop moved its figures at every corner. The count went from 192 to 193 at ss_cold and from 193 to 192 at ff_cold, and the latest dout edge moved from 2.329 to 2.267 ns at tt and from 3.432 to 3.666 ns at ss_hot. At 0.25 V the loop sits on ties of x2 at zero (R8), so a different rounding in the solver flips single decisions. KLU was not kept in the loop, nor in the agreement bench, which runs the loop's own deck.
+- KLU in the start-up deck gave the same settling time at every corner and supply currents within 0.01 uA, in 7 % less CPU time, so it was kept.
+- The loop deck stops at 8.3 us in place of 8.6 us, just after the last counted cycle (near 8.22 us). At tt every figure it prints was the same to the last digit.
+- int1_settle keeps ngspice's own step (bounded at 0.2 ns) through its ten reset cycles, and a pulse source puts a breakpoint every 20 ps from just before the measured phase 2, so every step there is under 10 ps. It gave 9.538 and 11.890 ns at tt and ss_hot against 9.536 and 11.889 ns with the 10 ps bound over the whole run. A 10 ps grid gave 9.538 and 11.889 ns at 25 % more CPU time.
+- The model's ideal-block sweep has no corner, so it runs at tt only. The ss_hot run gave 55.137 dB of SNDR, 76.014 dB of SFDR, 56.568 dB of peak SNDR and 62.523 dB of dynamic range, the same as the CI run of commit b4a46a6.
+- The benches are listed longest first in `signoff/elkwave.toml` (agreement, loop, startup, model), because signoff starts its runs in that order. `make test` runs `signoff/int1.toml` on two more cores beside `signoff/elkwave.toml`, in place of after it.
+
+### Failure: a 0.2 ns step read the settling early
+
+With the 10 ps bound replaced by 0.2 ns alone, int1_settle read 9.419 ns at tt against 9.536 ns. Both runs wrote the error waveform out. With 0.2 ns steps the tail of the step decayed 80 to 100 uV off the 10 ps waveform, a third of the 0.33 mV tolerance, so the last crossing came 0.12 ns early. The bound is needed where settling is measured, and the breakpoint grid gives it there alone.
+
+### Failure: a breakpoint grid that stopped after one point
+
+The first grid was a pulse source with zero width, `pulse(0 1 328.5n 10p 10p 0 20p)`. It set a breakpoint at 328.51 ns and none after it, so the run stepped at 0.2 ns through the window and gave the same figure as the 0.2 ns run. A pulse with rise, width and fall all set, `pulse(0 1 T 20p 20p 20p 80p)`, sets a breakpoint at every edge, which a short deck confirmed before the bench used it.
+
 ## CI run
 
-`bash .ci/run` on a clean clone of commit e7b93d2, with an empty HOME and 8 cores, built the layout, then ran `signoff run` on both configurations. Three other jobs shared the machine for the whole run, one ngspice loop among them. `signoff/elkwave.toml` ended in SIGNOFF OPEN: every failing row stands in the pending list (int1_dc_gain, input_noise, and the rows of the model and the decimator, which had no bench in that tree), and the planted comparator fault was caught. `signoff/int1.toml` passed DRC (0 errors), LVS and pex, met int1_settling at every corner on the extracted layout (9.54, 11.89, 10.97 and 8.67 ns), caught the planted layout fault, and ended in SIGNOFF PASS with int1.area_um2 = 56,527. The whole `.ci/run` took 71 minutes of wall time and 401 minutes of CPU and exited 0. The nine whole-loop runs took 23 to 30 minutes each and the four start-up runs 15 to 17 minutes.
+`bash .ci/run` on a clean clone of commit 3a78fff beside the shared folder, with an empty HOME and 8 cores and no other job on the machine, built the layout and ran `signoff run` on both configurations at once, `signoff/elkwave.toml` on eight cores and `signoff/int1.toml` on two more. It exited 0 after 68 minutes of wall time (4,084 s) and 380 minutes of CPU.
 
-The figures of this run are the ones quoted in the README and in the sections above that name the CI run. Only documents changed in the tree after it. CI runs well past its 30-minute aim (pending as ci_time).
+- `signoff/elkwave.toml` ended in SIGNOFF OPEN. Its spec check took 56 minutes, and the only failing rows were int1_dc_gain, input_noise and sndr, all three in the pending list. signoff reports the sndr row as an error, because it reads each entry of the locked row's out_of_reach as the path of a record file and the entries are sentences. The faults check caught all three planted faults in 11 minutes.
+- `signoff/int1.toml` ended in SIGNOFF PASS after about 9 minutes: DRC clean (171 s), LVS and pex, int1_settling at every corner, and the planted layout fault caught.
+- Every figure of the earlier CI runs came out again: the loop's counts, power and dout timing at every corner and over the five samples, every margin, start-up, the model's SNDR, SFDR, peak SNDR and dynamic range, agreement (193 ones on both at every corner) and the decimator's rows. int1 settling read 9.538 ns at tt against 9.536 ns under the old 10 ps bound, with the same figures at the other corners.
+- The spec check started the nine loop runs first and the four agreement runs about 30 minutes in, because signoff follows the locked rows' order, in which model_agreement comes last. Each loop run took 16 to 18 minutes of wall time, each agreement run 21 to 22, each start-up run 11 and each model run 4 to 5. From about 38 minutes on only the four agreement runs were left, so half the cores were idle for the last 18 minutes of the spec check and for most of the faults check, where the bias fault's four model runs went two at a time.
+
+This machine is faster than the ones that timed earlier runs. A loop run took 15.8 minutes of CPU here against 32.5 minutes in the design review's measurement (R29), and the CI run of record for commit e60c7e6 took 7,174 s. We estimate that tree at about 86 minutes here (its int1 configuration ran after the whole circuit, int1_settle held 10 ps over the whole run, and the model ran its ideal sweep at every corner, in the faults too), so on that machine this run would take roughly 95 minutes: inside its 120-minute limit, but not well inside it. The redrawn int1 with fewer extracted instances is what brings it down further. CI's 30-minute aim stays pending as ci_time.
+
