@@ -3,9 +3,10 @@
 #
 # Writes the datasheet's plot inputs from a finished run of the model bench (its folder holds
 # model_parameters.txt and the model/ bitstreams of the level sweep): the -6 dBFS bitstream,
-# SNDR against input level, and ones density against DC input. The model's densities are run
-# here with the same parameters; transistor densities are given as VIN=DENSITY pairs from the
-# loop and agreement benches, and every other transistor point is written "-".
+# SNDR against input level, ones density against DC input, and SFDR against tone frequency. The
+# model's densities and tones are run here with the same parameters; transistor densities are
+# given as VIN=DENSITY pairs from the loop, agreement and density-sweep benches, and every other
+# transistor point is written "-".
 
 package require Tcl 8.6
 
@@ -68,5 +69,18 @@ foreach vin $inputs {
     set model [runs::density $image density $vin 256]
     set measured [expr {[dict exists $transistors $vin] ? [dict get $transistors $vin] : "-"}]
     puts $table "$vin $measured [format %.5f $model]"
+}
+close $table
+
+# SFDR AGAINST TONE FREQUENCY
+# The same -6 dBFS test with the tone moved across the band. A tone above a third of the band
+# puts its third harmonic out of band, so there the spur is shaped noise or the second harmonic.
+set table [open [file join $out sfdr_against_frequency.txt] w]
+puts $table "# tone (Hz), SFDR (dB), SNDR (dB); model at -6 dBFS, from [file tail $run]"
+foreach frequency {10e3 20e3 31e3 50e3 75e3 100e3 125e3 150e3 200e3 300e3 400e3} {
+    set tone_bin [spectrum::tone_bin $runs::rate $runs::points $frequency]
+    set name sfdr_[expr {int($frequency / 1e3)}]k
+    set result [runs::tone $image $name -6.0 $tone_bin]
+    puts $table [format "%.0f %.2f %.2f" [dict get $result tone_hz] [dict get $result sfdr_db] [dict get $result sndr_db]]
 }
 close $table

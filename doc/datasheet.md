@@ -67,6 +67,13 @@ Ones density against DC input at tt, the model beside the whole modulator on tra
 
 ![Ones density against DC input](datasheet_density.png)
 
+SFDR against tone frequency at -6 dBFS, model at tt. The row's test tone is the one at 30.6 kHz. The model has no distortion of its own (review finding R33), so the spurs are the single-bit quantizer's harmonics and shaped noise, and the quantizer's third harmonic takes SFDR under 70 dB for tones near 150 kHz (review finding R2).
+
+| Tone (kHz) | 10.1 | 19.9 | 30.6 | 49.9 | 74.8 | 100.2 | 124.6 | 150.0 | 199.8 | 300.2 | 399.3 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| SFDR (dB) | 75.2 | 75.0 | 75.3 | 74.6 | 74.8 | 74.8 | 70.7 | 67.1 | 75.1 | 74.7 | 75.6 |
+| SNDR (dB) | 54.9 | 55.0 | 55.0 | 55.0 | 54.8 | 54.9 | 54.4 | 54.7 | 55.2 | 54.8 | 55.0 |
+
 Integrator 1 loop gain in both phases, at tt (AC copies of the schematic sub-blocks at the clocked operating point of the extracted cell):
 
 ![Integrator 1 loop gain](datasheet_int1_loop_gain.png)
@@ -75,7 +82,7 @@ Integrator 1 layout:
 
 ![Integrator 1 layout](int1_layout.png)
 
-The plots are made by `scripts/plots.tcl` (`make plots`) from files that `scripts/datasheet_data.tcl` writes from a model run and the transistor points, and from the `int1_loop_gain.dat` that `int1_loop_gain` writes in its run folder. The density plot was made with `tclsh scripts/datasheet_data.tcl MODEL_RUN build/datasheet $(cat build/density/points.txt) 0.25=0.75 0.2519=0.75391`, where MODEL_RUN is the folder of a `signoff sim signoff/elkwave.toml model --corner tt` run and `build/density/points.txt` is written by `make density-sweep` (nine loop runs at tt, about 16 minutes of CPU each).
+The plots are made by `scripts/plots.tcl` (`make plots`) from files that `scripts/datasheet_data.tcl` writes from a model run and the transistor points, and from the `int1_loop_gain.dat` that `int1_loop_gain` writes in its run folder. The SFDR table is `sfdr_against_frequency.txt` from the same script, run on a `signoff sim` model run at tt of commit 3eff9b3, whose figures are those of the CI run. The density plot was made with `tclsh scripts/datasheet_data.tcl MODEL_RUN build/datasheet $(cat build/density/points.txt) 0.25=0.75 0.2519=0.75391`, where MODEL_RUN is the folder of a `signoff sim signoff/elkwave.toml model --corner tt` run and `build/density/points.txt` is written by `make density-sweep` (nine loop runs at tt, about 16 minutes of CPU each).
 
 ## Area
 
