@@ -411,7 +411,7 @@ The sndr row is out of reach of this loop, as the architecture's known limits an
 
 The `agreement` bench runs the loop deck on transistors (int1 extracted) at 0.2519 V, the middle of a count plateau (R8), and the model with the same corner's block parameters from reset. At tt both counted 193 ones (0.7539) in 27 minutes, and at ss_cold both gave 0.7539 in 22 minutes. With 2 mV more int1 offset the model moves one count at tt (0.7578) and none at ss_cold. In the CI run of commit b4a46a6 all four corners counted 193 ones on both (delta 0), and the model gave the same SNDR and SFDR as the single runs above.
 
-With the tone moved across the band at -6 dBFS (`scripts/datasheet_data.tcl`, model at tt), SFDR is 74.6 to 75.6 dB from 10 to 100 kHz and from 200 to 400 kHz, 70.7 dB at 124.6 kHz and 67.1 dB at 150 kHz, where the quantizer's third harmonic falls in band near its peak (R2). The sfdr row takes the 30.6 kHz tone alone. The datasheet lists the whole sweep.
+With the tone moved across the band at -6 dBFS (`scripts/datasheet_data.tcl`, model at tt), SFDR is 74.6 to 75.6 dB from 10 to 100 kHz and from 200 to 400 kHz, 70.7 dB at 124.6 kHz and 67.1 dB at 150 kHz, whose third harmonic (450 kHz) lies in band (R2). The sfdr row takes the 30.6 kHz tone alone. The datasheet lists the whole sweep.
 
 `make density-sweep` runs the loop deck at tt with int1 extracted at nine DC inputs from -0.4 to 0.4 V, outside CI, and the datasheet plots the counts beside the model's with the tt block parameters.
 
