@@ -523,5 +523,7 @@ The first grid was a pulse source with zero width, `pulse(0 1 328.5n 10p 10p 0 2
 - Every figure of the earlier CI runs came out again: the loop's counts, power and dout timing at every corner and over the five samples, every margin, start-up, the model's SNDR, SFDR, peak SNDR and dynamic range, agreement (193 ones on both at every corner) and the decimator's rows. int1 settling read 9.538 ns at tt against 9.536 ns under the old 10 ps bound, with the same figures at the other corners.
 - The spec check started the nine loop runs first and the four agreement runs about 30 minutes in, because signoff follows the locked rows' order, in which model_agreement comes last. Each loop run took 16 to 18 minutes of wall time, each agreement run 21 to 22, each start-up run 11 and each model run 4 to 5. From about 38 minutes on only the four agreement runs were left, so half the cores were idle for the last 18 minutes of the spec check and for most of the faults check, where the bias fault's four model runs went two at a time.
 
+A second clean-clone run on commit eee15b4, after only documents, comments, the pending list and the standalone datasheet script had changed, exited 0 in 66 minutes (3,939 s) with the same verdicts and the same figures.
+
 This machine is faster than the ones that timed earlier runs. A loop run took 15.8 minutes of CPU here against 32.5 minutes in the design review's measurement (R29), and the CI run of record for commit e60c7e6 took 7,174 s. We estimate that tree at about 86 minutes here (its int1 configuration ran after the whole circuit, int1_settle held 10 ps over the whole run, and the model ran its ideal sweep at every corner, in the faults too), so on that machine this run would take roughly 95 minutes: inside its 120-minute limit, but not well inside it. The redrawn int1 with fewer extracted instances is what brings it down further. CI's 30-minute aim stays pending as ci_time.
 
