@@ -35,6 +35,11 @@ if {![dict exists $metrics detailedroute__route__drc_errors]} {
     exit 1
 }
 puts "route_violations = [dict get $metrics detailedroute__route__drc_errors]"
+if {![dict exists $metrics detailedroute__antenna__violating__nets]} {
+    puts stderr "error: $logs/5_2_route.json has no antenna count"
+    exit 1
+}
+puts "antenna_violations = [dict get $metrics detailedroute__antenna__violating__nets]"
 
 # TIMING AND AREA
 # OpenSTA reads one Liberty corner a session, with the SDC's derates and the routed parasitics.
@@ -51,12 +56,16 @@ foreach {corner liberty} [list \
     set file [open $work/timing_$corner.log]
     set log [read $file]
     close $file
-    foreach name {setup_slack_ns hold_slack_ns} {
+    foreach name {setup_slack_ns hold_slack_ns unconstrained_endpoints} {
         if {![regexp -line "^$name = (\\S+)$" $log -> value]} {
             puts stderr "error: $work/timing_$corner.log has no $name"
             exit 1
         }
-        puts "[string map [list _ns _${corner}_ns] $name] = $value"
+        if {$name eq "unconstrained_endpoints"} {
+            puts "unconstrained_endpoints_$corner = $value"
+        } else {
+            puts "[string map [list _ns _${corner}_ns] $name] = $value"
+        }
     }
     if {$corner eq "slow" && [regexp -line {^area_um2 = (\S+)$} $log -> area]} {
         puts "area_um2 = $area"

@@ -65,17 +65,35 @@ module sinc3_decimator_tb;
       $fatal(1, "the weights sum to %0d", total);
   end
 
+  // The decimator leaves reset two edges after the first edge that sees rst_n high, so samples
+  // before that count as zero, as its cleared integrators do.
+  localparam int ReleaseEdges = 2;
+  localparam int FirstWordEdges = 33;  // from the first edge with rst_n high to the first valid
+
+  int first_live = 0;
+  int release_edge = -1;
+  logic in_reset = 1'b1;
+  int releases = 0;
+
   always @(posedge clk) begin
     if (edges >= Records)
       $fatal(1, "the record holds only %0d samples", Records);
     history[edges] = din;
+    if (!rst_n)
+      in_reset = 1'b1;
+    else if (in_reset) begin
+      in_reset = 1'b0;
+      release_edge = edges;
+      first_live = edges + ReleaseEdges;
+      releases++;
+    end
     edges = edges + 1;
   end
 
   function automatic int expected_word(input int edge_index);
     int sum = 0;
     for (int k = 0; k < Taps; k++)
-      if (edge_index - Latency - k >= 0)
+      if (edge_index - Latency - k >= first_live)
         sum += weights[k] * int'(history[edge_index - Latency - k]);
     return sum - 16384;
   endfunction
@@ -87,6 +105,35 @@ module sinc3_decimator_tb;
   int high_words = 0;                 // expected +16384
   int low_words = 0;                  // expected -16384
   int last_valid_edge = -1;
+  int unknown_outputs = 0;
+  int words_since_release = 0;
+  int fewest_words = Records;         // fewest words checked between a release and the next reset
+
+  always @(negedge clk) begin
+    if ($isunknown(word) || $isunknown(valid)) begin
+      unknown_outputs++;
+      failures++;
+      if (unknown_outputs <= 10)
+        $display("unknown output at edge %0d: word %b, valid %b", edges - 1, word, valid);
+    end
+
+    if (!rst_n && (valid !== 1'b0 || word !== '0)) begin
+      failures++;
+      $display("output not cleared in reset at edge %0d: word %0d, valid %b", edges - 1, word, valid);
+    end
+
+    if (rst_n && valid && words_since_release == 0 && edges - 1 - release_edge != FirstWordEdges) begin
+      failures++;
+      $display("first word at edge %0d, %0d edges after the release", edges - 1, edges - 1 - release_edge);
+    end
+  end
+
+  always @(negedge rst_n) begin
+    if (releases > 0 && words_since_release < fewest_words)
+      fewest_words = words_since_release;
+    words_since_release = 0;
+    last_valid_edge = -1;
+  end
 
   always @(negedge clk)
     if (rst_n && valid) begin
@@ -108,6 +155,7 @@ module sinc3_decimator_tb;
       end
       last_valid_edge = edge_index;
       words_checked++;
+      words_since_release++;
     end
 
   // SEQUENCE
@@ -126,6 +174,9 @@ module sinc3_decimator_tb;
   endtask
 
   int offsets [3] = '{0, 11, 23};
+  int reset_phases [3] = '{5, 50, 93};     // edges from the last release or reset, so the words differ in phase
+  real reset_delays [3] = '{7.0, 19.0, 3.0};  // ns after the edge
+  int reset_lengths [3] = '{1, 3, 6};
 
   initial begin
     repeat (8) @(posedge clk);
@@ -158,6 +209,20 @@ module sinc3_decimator_tb;
     source = Random;
     repeat (16384) @(posedge clk);
 
+    // Resets in mid-stream with live din, asserted between edges at three phases of the word
+    foreach (reset_phases[i]) begin
+      if (i % 2 == 0) source = Random;
+      else            source = Model;
+      vin = 0.3;
+      repeat (reset_phases[i]) @(posedge clk);
+      #(reset_delays[i]) rst_n = 1'b0;
+      repeat (reset_lengths[i]) @(posedge clk);
+      @(negedge clk);
+      rst_n = 1'b1;
+      repeat (1024) @(posedge clk);
+    end
+    vin = 0.0;
+
     source = Zeros;
     repeat (256) @(posedge clk);
     @(negedge clk);
@@ -166,11 +231,20 @@ module sinc3_decimator_tb;
       $display("no valid in the last %0d edges", edges - 1 - last_valid_edge);
     end
 
+    if (words_since_release < fewest_words)
+      fewest_words = words_since_release;
+    if (releases != 1 + $size(reset_phases))
+      $fatal(1, "%0d releases of reset seen", releases);
+    if (fewest_words < 30)
+      $fatal(1, "only %0d words checked after one of the releases", fewest_words);
     if (high_words == 0 || low_words == 0)
       $fatal(1, "%0d words checked, but %0d at +16384 and %0d at -16384", words_checked, high_words, low_words);
     $display("words_checked = %0d", words_checked);
     $display("high_words = %0d", high_words);
     $display("low_words = %0d", low_words);
+    $display("releases = %0d", releases);
+    $display("fewest_words_after_release = %0d", fewest_words);
+    $display("unknown_outputs = %0d", unknown_outputs);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -16,6 +16,15 @@ Elkwave is a second-order, single-bit, switched-capacitor delta-sigma modulator 
 
 The decimator (`sinc3_decimator`) has clk, rst_n (asynchronous assert, released through two flops), din, word[15:0] and valid. The word is the sinc3 sum of din less 16384, in two's complement from -16384 to +16384, and valid is high for one clock cycle per word.
 
+The first valid word comes 33 clock cycles (1.03 us at 32 MHz) after the first rising clk edge that sees rst_n high. The filter takes din from the third such edge, and the integrators start from zero, so the first three words are start-up words that weigh only part of the 94-tap kernel, and the fourth word (4.03 us after release) is the first full one. The decimator bench checks every word, start-up words included, against its own reference after each release, with three resets in mid-stream while din is live. The weights below are computed from the kernel, and the latency of 33 cycles is checked by the bench at each of its four releases.
+
+| Word after release | Clock cycles after release | Kernel weight taken | Word for din held at 1 |
+|---|---|---|---|
+| 1 | 33 | 4,060 of 32,768 (12.4 %) | -12,324 |
+| 2 | 65 | 25,640 (78.2 %) | 9,256 |
+| 3 | 97 | 32,764 (99.99 %) | 16,380 |
+| 4 and later | 129 | 32,768 | 16,384 |
+
 ## Operating conditions
 
 | Condition | Range |

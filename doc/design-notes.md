@@ -442,14 +442,20 @@ With the bias fault the 1 % settling measure failed and the dynamic range had no
 
 | Figure | Limit | Value |
 |---|---|---|
-| Mismatched words of 1085, with the R10 overload runs, model tones and random bits | 0 | 0 |
+| Mismatched words of 1184, with the R10 overload runs, model tones, random bits and three resets in mid-stream | 0 | 0 |
+| Releases of reset, and the fewest words checked after one | | 4, 33 |
 | Unknown output bits in 5132 samples through two resets | 0 | 0 |
-| Route violations | 0 | 0 |
+| Route violations, nets with antenna violations | 0 | 0, 0 |
+| Unconstrained endpoints, slow and fast | 0 | 0, 0 |
 | Setup slack, slow and fast, 5 % derate (ns) | at least 0 | 9.629, 9.849 |
 | Hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.287, 0.122 |
 | Cell area (um2) | | 14,659 |
 
-Runs: `make decimator` (the three benches through `signoff sim`), Icarus 13 and the stock OpenROAD flow for sg13g2_stdcell at 32 MHz, about 3 minutes. din has a 15 ns maximum and a 0.7 ns minimum input delay (1 ns less 0.3 ns of clock skew between the blocks, over the decimator's own 0.24 ns insertion delay). The worst setup path is the rst_n bound of 10 ns; register to register the slack is 25.1 ns. The planted fault `tests/faults/decimator_width_short.patch` makes the filter one bit too narrow, and the bench counts 37 failures, the words expected at +16384.
+Runs: `signoff sim signoff/elkwave.toml decimator`, `decimator_reset` and `decimator_flow`, Icarus 13 and the stock OpenROAD flow for sg13g2_stdcell at 32 MHz, about 3 minutes. din has a 15 ns maximum and a 0.7 ns minimum input delay (1 ns less 0.3 ns of clock skew between the blocks, over the decimator's own 0.24 ns insertion delay). The worst setup path is the rst_n bound of 10 ns; register to register the slack is 25.1 ns. The planted fault `tests/faults/decimator_width_short.patch` makes the filter one bit too narrow, and the bench counts 37 failures, the words expected at +16384.
+
+The bench's reference restarts at each release of rst_n. Samples taken before the third rising clk edge that sees rst_n high count as zero, as the cleared integrators do, and the first valid word must come 33 edges after the first. After the first run of patterns, tones and random bits, rst_n is asserted three more times in mid-stream, 7, 19 and 3 ns after an edge, for 1, 3 and 6 cycles, while din carries random bits or the model's bitstream. At every falling clk edge the bench counts a failure for an unknown word or valid (`$isunknown`), and for a word or valid not cleared while rst_n is low. A copy of the RTL whose comb delays take their starting value at the declaration and are left out of the reset branch passed the old bench with 0 failures and fails the new one with 9.
+
+The flow bench prints the nets with antenna violations from the detailed router's metrics, and the unconstrained endpoints from OpenSTA's `check_setup` at each Liberty corner, and each has a row. A copy of the SDC without din's input delays gave one unconstrained endpoint (din's first flop) in the timing script, and without the output delays as well, 18.
 
 ### Failure: slack read as zero, and rst_n unconstrained
 
