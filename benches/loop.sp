@@ -54,6 +54,7 @@ cdout dout 0 32f
 .control
 set num_threads=1
 save v(dout) v(xdut.rsts) vdd#branch v(xdut.xint1.gp) v(xdut.xint1.gn)
+save @r.xdut.rs_int1[i] @r.xdut.rs_int2[i] @r.xdut.rs_cmp[i] @r.xdut.rs_clk[i] @r.xdut.rs_bias[i]
 run
 
 * RESET RELEASE AND FIRST DECISION
@@ -62,6 +63,13 @@ meas tran trel when v(xdut.rsts)=$&half fall=1
 let first = tclk + 0.25n + period*ceil((trel - tclk - 0.25n)/period)
 let last = first + 256*period
 meas tran ivdd avg i(vdd) from=$&first to=$&last
+
+* each block's supply current, from its strap
+meas tran i_int1 avg @r.xdut.rs_int1[i] from=$&first to=$&last
+meas tran i_int2 avg @r.xdut.rs_int2[i] from=$&first to=$&last
+meas tran i_cmp avg @r.xdut.rs_cmp[i] from=$&first to=$&last
+meas tran i_clk avg @r.xdut.rs_clk[i] from=$&first to=$&last
+meas tran i_bias avg @r.xdut.rs_bias[i] from=$&first to=$&last
 
 * int1's input common mode at the first decision after reset
 meas tran gp_first find v(xdut.xint1.gp) at=$&first
@@ -122,6 +130,16 @@ if last < 8.3u
   echo ones = $&ones
   echo ones_density = $&ones_density
   echo power_mw = $&power_mw
+  let supply_int1_ua = i_int1*1e6
+  let supply_int2_ua = i_int2*1e6
+  let supply_comparator_ua = i_cmp*1e6
+  let supply_clock_ua = i_clk*1e6
+  let supply_bias_ua = i_bias*1e6
+  echo supply_int1_ua = $&supply_int1_ua
+  echo supply_int2_ua = $&supply_int2_ua
+  echo supply_comparator_ua = $&supply_comparator_ua
+  echo supply_clock_ua = $&supply_clock_ua
+  echo supply_bias_ua = $&supply_bias_ua
 end
 echo dout_edges = $&edges
 * with no edge there is no timing figure, and the missing figure fails its rows

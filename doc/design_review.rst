@@ -157,3 +157,13 @@ This review read the drawn integrator, the model, the measurement and the decima
      - costs CI time
      - A step bound only where settling is measured.
      - Done: a breakpoint every 20 ps from just before the measured phase 2 holds the steps there under 10 ps. It gave 9.538 and 11.890 ns at tt and ss_hot against 9.536 and 11.889 ns, in about 2 minutes of CPU a corner (CI run of commit 3a78fff).
+   * - R35
+     - No decimator bench checks the words after a reset while din is live, and the bench's reference has no reset. A slip that gives the comb delays a starting value at their declaration and drops them from the reset branch passes both benches.
+     - a logic slip escapes
+     - The reference restarts at each release, three resets land in mid-stream with live din at different phases, every word is checked, and ``$isunknown`` is applied to the word and valid at every falling edge.
+     - Done: ``tb/sinc3_decimator_tb.sv`` (row decimator_bench). The slip above gives 9 failures, against 0 in the old bench. The latency (33 cycles from release) is checked at each release, and the datasheet gives it with the start-up words.
+   * - R36
+     - The flow bench gates only the router's DRC count, not antenna violations or unconstrained endpoints, so an input delay lost from the SDC would pass.
+     - minor
+     - The bench prints both, and each has a row.
+     - Done: ``benches/decimator_flow.tcl`` prints antenna_violations and unconstrained_endpoints at the slow and fast corners (rows decimator_antenna, decimator_unconstrained_slow and decimator_unconstrained_fast). Without din's input delays the timing script found one unconstrained endpoint.
