@@ -41,7 +41,7 @@ set table [open [file join $out sndr_against_amplitude.txt] w]
 puts $table "# input level (dBFS), SNDR (dB); model, from [file tail $run]"
 foreach path [lsort [glob [file join $run model corner_m*.txt]]] {
     regexp {corner_m([0-9]+)\.txt$} $path -> level
-    set result [spectrum::analyse [spectrum::read_bits $path] $runs::rate $runs::band $bin]
+    set result [spectrum::analyse [spectrum::read_bits $path] $runs::rate $runs::band $bin $runs::points]
     lappend rows [list -$level [format %.2f [dict get $result sndr_db]]]
 }
 foreach row [lsort -real -index 0 $rows] {

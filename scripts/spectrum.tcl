@@ -20,6 +20,8 @@ package require math::fourier
 #
 # SFDR is the tone's centre bin against the largest band bin outside the signal and DC bins.
 # Both are single bins under the same window, so a coherent harmonic reads at its true level.
+# HD2 and HD3 are the centre bins of the second and third harmonics against the tone's, in dBc.
+# A harmonic above the band has no figure.
 
 namespace eval spectrum {
     variable signal_halfwidth 1
@@ -161,7 +163,7 @@ proc spectrum::check_tone {rate npoints band tone_bin} {
 }
 
 # Returns sndr_db, sfdr_db, signal_dbfs, noise_dbfs, tone_hz, spur_hz (the largest bin counted
-# as noise), bin_hz and band_bins.
+# as noise), bin_hz and band_bins, and hd2_db and hd3_db for harmonics in the band.
 proc spectrum::figures {powers npoints rate band tone_bin} {
     variable dc_bins
 
@@ -196,7 +198,7 @@ proc spectrum::figures {powers npoints rate band tone_bin} {
     set spur [expr {max($spur, 1e-30)}]
 
     set bin_hz [expr {double($rate) / $npoints}]
-    return [dict create \
+    set result [dict create \
         sndr_db [expr {10.0 * log10($signal / $noise)}] \
         sfdr_db [expr {10.0 * log10($peak / $spur)}] \
         signal_dbfs [expr {10.0 * log10($signal / 0.5)}] \
@@ -205,12 +207,27 @@ proc spectrum::figures {powers npoints rate band tone_bin} {
         spur_hz [expr {$spur_bin * $bin_hz}] \
         bin_hz $bin_hz \
         band_bins [expr {$last + 1}]]
+
+    # HARMONICS
+    foreach order {2 3} {
+        set harmonic [expr {$order * $tone_bin}]
+        if {$harmonic <= $last} {
+            set power [expr {max([lindex $powers $harmonic], 1e-30)}]
+            dict set result hd${order}_db [expr {10.0 * log10($power / $peak)}]
+        }
+    }
+    return $result
 }
 
-# Adds mean, the record's average (+1 when every bit is 1), which the window does not weigh.
-proc spectrum::analyse {bits rate band tone_bin} {
+# Adds mean, the record's average (+1 when every bit is 1), which the window does not weigh. The
+# tone bin is planned for a record of planned points, so a record of any other length fails:
+# the tone then falls between other bins and would be read as noise.
+proc spectrum::analyse {bits rate band tone_bin planned} {
     set npoints [llength $bits]
     check_length $npoints
+    if {![string is entier -strict $planned] || $npoints != $planned} {
+        fail LENGTH "record of $npoints points, planned $planned"
+    }
     set samples [samples $bits]
 
     # Check the tone and band before the transform, which takes seconds.

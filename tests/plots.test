@@ -12,6 +12,11 @@ set passed 0
 set misses {}
 set errors {}
 
+# KNOWN MISSES
+# Case name and reason. A miss of any other case fails the test, and so does a listed case that
+# passes, since its entry is then stale.
+set known_misses {}
+
 proc report {verdict name detail} {
     global passed misses errors
     switch $verdict {
@@ -99,7 +104,7 @@ set sndr_points 16384
 set sndr_bin [spectrum::tone_bin $rate $sndr_points 31e3]
 foreach amplitude_dbfs {-60 -40 -20 -10 -6 -3} {
     set amplitude [expr {pow(10.0, $amplitude_dbfs / 20.0)}]
-    set result [spectrum::analyse [signals::ideal_loop_bits $sndr_points $sndr_bin $amplitude] $rate $band $sndr_bin]
+    set result [spectrum::analyse [signals::ideal_loop_bits $sndr_points $sndr_bin $amplitude] $rate $band $sndr_bin $sndr_points]
     lappend rows [format "%g %.2f" $amplitude_dbfs [dict get $result sndr_db]]
 }
 set sndr_file [write_lines [file join $work sndr.txt] $rows]
@@ -160,12 +165,26 @@ expect_refusal loop_gain_missing_file [list loop_gain [file join $cases no_such.
 expect_refusal unknown_plot [list noise $sndr_file $refused]
 
 # SUMMARY
+set failed 0
 foreach name $misses {
-    puts "missed: $name"
+    if {[dict exists $known_misses $name]} {
+        puts "known miss: $name ([dict get $known_misses $name])"
+    } else {
+        puts "missed: $name"
+        incr failed
+    }
+}
+dict for {name reason} $known_misses {
+    if {[lsearch -exact $misses $name] < 0} {
+        puts "listed as a known miss but did not miss: $name"
+        incr failed
+    }
 }
 foreach name $errors {
     puts "unexpected error: $name"
+    incr failed
 }
 puts "tests passed = $passed"
-puts "tests failed = [expr {[llength $misses] + [llength $errors]}]"
-exit [expr {[llength $errors] > 0}]
+puts "tests missed = [llength $misses]"
+puts "tests failed = $failed"
+exit [expr {$failed > 0}]

@@ -7,13 +7,17 @@ proc signals::gaussian {} {
 }
 
 # Tcl's rand() is a fixed linear congruential generator, so a seed given to srand() makes the
-# same record on every machine. Returns the samples and the noise's own mean square.
-proc signals::tone_in_noise {npoints bin amplitude noise_rms seed {harmonic_dbc {}}} {
+# same record on every machine. A harmonic_dbc given alone is a third harmonic; harmonics is a
+# dict of order and level in dBc. Returns the samples and the noise's own mean square.
+proc signals::tone_in_noise {npoints bin amplitude noise_rms seed {harmonic_dbc {}} {harmonics {}}} {
     expr {srand($seed)}
     set pi [expr {acos(-1.0)}]
-    set harmonic 0.0
     if {$harmonic_dbc ne ""} {
-        set harmonic [expr {$amplitude * pow(10.0, $harmonic_dbc / 20.0)}]
+        dict set harmonics 3 $harmonic_dbc
+    }
+    set levels {}
+    dict for {order dbc} $harmonics {
+        lappend levels $order [expr {$amplitude * pow(10.0, $dbc / 20.0)}]
     }
     set samples {}
     set noise_power 0.0
@@ -21,7 +25,11 @@ proc signals::tone_in_noise {npoints bin amplitude noise_rms seed {harmonic_dbc 
         set phase [expr {2.0 * $pi * $bin * $n / $npoints}]
         set noise [expr {$noise_rms * [gaussian]}]
         set noise_power [expr {$noise_power + $noise * $noise}]
-        lappend samples [expr {$amplitude * sin($phase) + $harmonic * sin(3.0 * $phase + 0.7) + $noise}]
+        set sample [expr {$amplitude * sin($phase) + $noise}]
+        foreach {order level} $levels {
+            set sample [expr {$sample + $level * sin($order * $phase + 0.7)}]
+        }
+        lappend samples $sample
     }
     return [list $samples [expr {$noise_power / $npoints}]]
 }

@@ -9,6 +9,11 @@ set passed 0
 set misses {}
 set errors {}
 
+# KNOWN MISSES
+# Case name and reason. A miss of any other case fails the test, and so does a listed case that
+# passes, since its entry is then stale.
+set known_misses {}
+
 # CASE KINDS
 # A miss is a result that differs from its expectation. An error is anything the case did not
 # expect, such as an error raised where a figure was expected or an error not raised by the
@@ -109,10 +114,37 @@ expect_values third_harmonic {
         set bin_hz [expr {$rate / double($points)}]
         list \
             [list sfdr_db [dict get $result sfdr_db] [expr {-$harmonic_dbc}] $tolerance] \
+            [list hd3_db [dict get $result hd3_db] $harmonic_dbc $tolerance] \
             [list spur_bin [expr {[dict get $result spur_hz] / $bin_hz}] [expr {3 * $bin}] 0] \
             [list sndr_db [dict get $result sndr_db] [expr {-$harmonic_dbc}] $tolerance]
     }
 }
+
+# A swap of HD2 and HD3 or a factor of 2 in either shows here.
+expect_values two_harmonics {
+    set case [signals::read_case [file join $cases two_harmonics.case]]
+    dict with case {
+        set bin [spectrum::tone_bin $rate $points $frequency]
+        lassign [signals::tone_in_noise $points $bin $amplitude $noise_rms $seed {} $harmonics] samples
+        set result [spectrum::figures [spectrum::bin_powers $samples] $points $rate $band $bin]
+        set bin_hz [expr {$rate / double($points)}]
+        list \
+            [list hd2_db [dict get $result hd2_db] [dict get $harmonics 2] $tolerance] \
+            [list hd3_db [dict get $result hd3_db] [dict get $harmonics 3] $tolerance] \
+            [list sfdr_db [dict get $result sfdr_db] [expr {-[dict get $harmonics 2]}] $tolerance] \
+            [list spur_bin [expr {[dict get $result spur_hz] / $bin_hz}] [expr {2 * $bin}] 0]
+    }
+}
+
+# The third harmonic lies above the band, so it has no figure, though it is the larger.
+expect_equal third_harmonic_above_band {
+    set case [signals::read_case [file join $cases third_above_band.case]]
+    dict with case {
+        lassign [signals::tone_in_noise $points $bin $amplitude $noise_rms $seed {} $harmonics] samples
+        set result [spectrum::figures [spectrum::bin_powers $samples] $points $rate $band $bin]
+        list [dict exists $result hd3_db] [format %.1f [dict get $result hd2_db]] [format %.1f [dict get $result sfdr_db]]
+    }
+} {0 -70.0 70.0}
 
 # The bit path: 1 must read as +1, so the record's mean is the offset.
 expect_values dithered_bits {
@@ -120,7 +152,7 @@ expect_values dithered_bits {
     dict with case {
         set bin [spectrum::tone_bin $rate $points $frequency]
         lassign [signals::dithered_bits $points $bin $amplitude $offset $seed] bits noise_power
-        set result [spectrum::analyse $bits $rate $band $bin]
+        set result [spectrum::analyse $bits $rate $band $bin $points]
         set in_band [expr {$noise_power * $band / ($rate / 2.0)}]
         list \
             [list sndr_db [dict get $result sndr_db] [db [expr {$amplitude ** 2 / 2.0 / $in_band}]] $tolerance] \
@@ -133,7 +165,7 @@ expect_values ideal_loop_reference {
     set case [signals::read_case [file join $cases ideal_loop.case]]
     dict with case {
         set bin [spectrum::tone_bin $rate $points $frequency]
-        set result [spectrum::analyse [signals::ideal_loop_bits $points $bin $amplitude] $rate $band $bin]
+        set result [spectrum::analyse [signals::ideal_loop_bits $points $bin $amplitude] $rate $band $bin $points]
         list \
             [list sndr_db [dict get $result sndr_db] $sndr $tolerance] \
             [list sfdr_db [dict get $result sfdr_db] $sfdr $tolerance] \
@@ -179,23 +211,45 @@ expect_failure read_cut_mid_line {spectrum::read_bits [file join $cases cut_mid_
 expect_failure read_garbled_line {spectrum::read_bits [file join $cases garbled.bits]} GARBLED
 
 # RECORDS THAT MUST FAIL
-expect_failure analyse_empty_record {spectrum::analyse {} 32e6 500e3 251} EMPTY
+expect_failure analyse_empty_record {spectrum::analyse {} 32e6 500e3 251 262144} EMPTY
 expect_failure analyse_truncated_record {
     set points [dict get [signals::read_case [file join $cases truncated.case]] points]
-    spectrum::analyse [lrepeat $points 1] 32e6 500e3 251
+    spectrum::analyse [lrepeat $points 1] 32e6 500e3 251 262144
 } LENGTH
-expect_failure analyse_garbled_bit {spectrum::analyse [lreplace [lrepeat 1024 0] 7 7 2] 32e6 500e3 3} GARBLED
-expect_failure analyse_tone_above_band {spectrum::analyse [lrepeat 262144 0] 32e6 500e3 4096} RANGE
-expect_failure analyse_tone_on_dc {spectrum::analyse [lrepeat 262144 0] 32e6 500e3 2} RANGE
+expect_failure analyse_short_record {
+    set case [signals::read_case [file join $cases short_record.case]]
+    dict with case {
+        set bits [lrange [signals::ideal_loop_bits $points $bin $amplitude] 0 [expr {$kept - 1}]]
+        spectrum::analyse $bits $rate $band $bin $points
+    }
+} LENGTH
+expect_failure analyse_no_planned_length {spectrum::analyse [lrepeat 1024 0] 32e6 500e3 3 {}} LENGTH
+expect_failure analyse_garbled_bit {spectrum::analyse [lreplace [lrepeat 1024 0] 7 7 2] 32e6 500e3 3 1024} GARBLED
+expect_failure analyse_tone_above_band {spectrum::analyse [lrepeat 262144 0] 32e6 500e3 4096 262144} RANGE
+expect_failure analyse_tone_on_dc {spectrum::analyse [lrepeat 262144 0] 32e6 500e3 2 262144} RANGE
 expect_failure dynamic_range_lengths {spectrum::dynamic_range {-60 -40} {10}} LENGTH
 
 # SUMMARY
+set failed 0
 foreach name $misses {
-    puts "missed: $name"
+    if {[dict exists $known_misses $name]} {
+        puts "known miss: $name ([dict get $known_misses $name])"
+    } else {
+        puts "missed: $name"
+        incr failed
+    }
+}
+dict for {name reason} $known_misses {
+    if {[lsearch -exact $misses $name] < 0} {
+        puts "listed as a known miss but did not miss: $name"
+        incr failed
+    }
 }
 foreach name $errors {
     puts "unexpected error: $name"
+    incr failed
 }
 puts "tests passed = $passed"
-puts "tests failed = [expr {[llength $misses] + [llength $errors]}]"
-exit [expr {[llength $errors] > 0}]
+puts "tests missed = [llength $misses]"
+puts "tests failed = $failed"
+exit [expr {$failed > 0}]
