@@ -59,6 +59,7 @@ test: setup layout
 	done; \
 	tclsh tests/spectrum.test || status=1; \
 	tclsh tests/plots.test || status=1; \
+	tclsh tests/blocks.test || status=1; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

@@ -14,8 +14,11 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-proc sweep {image prefix bin} {
-    global levels tone_dbfs
+proc sweep {image prefix bin {levels {}}} {
+    global tone_dbfs
+    if {$levels eq ""} {
+        set levels $::levels
+    }
     set sndrs {}
     foreach level $levels {
         set result [runs::tone $image ${prefix}_[string map {- m} $level] $level $bin]
@@ -24,12 +27,22 @@ proc sweep {image prefix bin} {
             set main $result
         }
     }
-    set peak [tcl::mathfunc::max {*}$sndrs]
     set result [dict create \
         sndr_db [dict get $main sndr_db] \
         sfdr_db [dict get $main sfdr_db] \
-        peak_sndr_db $peak \
-        peak_level_dbfs [lindex $levels [lsearch -exact $sndrs $peak]]]
+        sfdr_spur_khz [expr {[dict get $main spur_hz] / 1e3}]]
+    foreach key {hd2_db hd3_db} {
+        if {![dict exists $main $key]} {
+            error "$prefix: no $key at $tone_dbfs dBFS"
+        }
+        dict set result $key [dict get $main $key]
+    }
+    if {[llength $levels] < 2} {
+        return $result
+    }
+    set peak [tcl::mathfunc::max {*}$sndrs]
+    dict set result peak_sndr_db $peak
+    dict set result peak_level_dbfs [lindex $levels [lsearch -exact $sndrs $peak]]
 
     # A loop with no positive SNDR at low levels has no dynamic range to print, and its row
     # then fails for want of the figure.
@@ -42,7 +55,7 @@ proc sweep {image prefix bin} {
 }
 
 proc main {} {
-    global root tone_freq
+    global root tone_freq tone_dbfs
     set bin [spectrum::tone_bin $runs::rate $runs::points $tone_freq]
 
     # BLOCK PARAMETERS
@@ -51,6 +64,7 @@ proc main {} {
         set seed $::env(SIGNOFF_SEED)
     }
     set parameters [blocks::block_parameters]
+    set parameters [dict merge $parameters [blocks::sampling_parameters]]
     set noise [blocks::noise_parameters]
     set parameters [dict merge $parameters [dict remove $noise input_noise]]
     dict set parameters seed $seed
@@ -62,14 +76,15 @@ proc main {} {
     close $channel
 
     # MODEL RUNS
-    # The ideal blocks are the same at every corner, so their sweep runs at the typical corner only.
+    # The ideal blocks are the same at every corner, so they run at the typical corner only, and
+    # at the test level only, to keep the bench's time.
     set sets [list {} [sweep [runs::compile corner $parameters] corner $bin]]
     if {[blocks::env SIGNOFF_CORNER] eq "tt"} {
-        lappend sets ideal_ [sweep [runs::compile ideal {}] ideal $bin]
+        lappend sets ideal_ [sweep [runs::compile ideal {}] ideal $bin [list $tone_dbfs]]
     }
 
     # FIGURES
-    foreach key {sndr_db sfdr_db peak_sndr_db dynamic_range_db peak_level_dbfs} {
+    foreach key {sndr_db sfdr_db hd2_db hd3_db sfdr_spur_khz peak_sndr_db dynamic_range_db peak_level_dbfs} {
         foreach {prefix set} $sets {
             if {[dict exists $set $key]} {
                 figure $prefix$key [dict get $set $key]
@@ -78,8 +93,16 @@ proc main {} {
     }
     figure input_noise_uvrms [expr {[dict get $noise input_noise] * 1e6}]
     foreach name {int1 int2} {
+        set vg1 [dict get $parameters ${name}_vg1]
+        set ratio [dict get $parameters ${name}_ratio]
         figure ${name}_gain [dict get $parameters ${name}_gain]
-        figure ${name}_leak [dict get $parameters ${name}_leak]
+        figure ${name}_dac_gain [dict get $parameters ${name}_dac_gain]
+        figure ${name}_dc_gain_db [expr {-20.0 * log10($vg1)}]
+        figure ${name}_leak [expr {1.0 - (1.0 + $vg1) / (1.0 + (1.0 + $ratio) * $vg1)}]
+        figure ${name}_vg3 [dict get $parameters ${name}_vg3]
+        figure ${name}_compression_pct [expr {[dict get $parameters ${name}_compression] * 100}]
+        figure ${name}_fit_residual_mv [expr {[dict get $parameters ${name}_residual] * 1e3}]
+        figure ${name}_settle_residual_pct [expr {[dict get $parameters ${name}_settle_residual] * 100}]
         figure ${name}_offset_mv [expr {[dict get $parameters ${name}_offset] * 1e3}]
         figure ${name}_swing_v [dict get $parameters ${name}_swing]
         figure ${name}_tau_ns [expr {[dict get $parameters ${name}_tau] * 1e9}]
@@ -87,6 +110,8 @@ proc main {} {
         figure ${name}_window_ns [expr {[dict get $parameters ${name}_window] * 1e9}]
         figure ${name}_noise_uv [expr {[dict get $parameters ${name}_noise] * 1e6}]
     }
+    figure int1_input_d2 [dict get $parameters int1_input_d2]
+    figure int1_input_d3 [dict get $parameters int1_input_d3]
     figure comparator_offset_mv [expr {[dict get $parameters comparator_offset] * 1e3}]
     figure comparator_hysteresis_mv [expr {[dict get $parameters comparator_hysteresis] * 1e3}]
 }

@@ -6,18 +6,26 @@ module elkwave_model #(
   parameter real vref = 0.5,                   // refp - refn, V
 
   // INTEGRATOR 1
-  parameter real int1_gain = 1.0,              // charge transfer against Cs1/CI1
-  parameter real int1_leak = 0.0,              // held output lost a cycle, c/(A + 1 + c) for DC gain A
+  parameter real int1_gain = 1.0,              // input charge transfer against Cs1/CI1
+  parameter real int1_dac_gain = 1.0,          // DAC charge transfer against Cs1/CI1
+  parameter real int1_ratio = 1.0 / 3.0,       // Cs1/CI1
+  parameter real int1_vg1 = 0.0,               // virtual ground per V of output, 1/A for DC gain A
+  parameter real int1_vg3 = 0.0,               // and per V^3 of output, V^-2
   parameter real int1_swing = 1.0e3,           // largest differential output, V
   parameter real int1_tau = 0.0,               // closed-loop time constant, s
   parameter real int1_slew = 0.0,              // differential slew rate, V/s (0 is unlimited)
   parameter real int1_window = 13.4e-9,        // settling time available in phase 2, s
   parameter real int1_offset = 0.0,            // input referred, V
+  parameter real int1_input_d2 = 0.0,          // sampled input's second-order term, 1/V
+  parameter real int1_input_d3 = 0.0,          // and third-order term, 1/V^2
   parameter real int1_noise = 0.0,             // input referred, V rms a sample
 
   // INTEGRATOR 2
-  parameter real int2_gain = 1.0,              // charge transfer against Cs2a/CI2 and Cs2b/CI2
-  parameter real int2_leak = 0.0,
+  parameter real int2_gain = 1.0,              // x1 charge transfer against Cs2a/CI2
+  parameter real int2_dac_gain = 1.0,          // DAC charge transfer against Cs2b/CI2
+  parameter real int2_ratio = 1.0,             // (Cs2a + Cs2b)/CI2
+  parameter real int2_vg1 = 0.0,
+  parameter real int2_vg3 = 0.0,
   parameter real int2_swing = 1.0e3,
   parameter real int2_tau = 0.0,
   parameter real int2_slew = 0.0,
@@ -42,9 +50,6 @@ module elkwave_model #(
   localparam real a_f1 = -1.0 / 3.0;
   localparam real a_i2 = 3.0 / 5.0;
   localparam real a_f2 = -2.0 / 5.0;
-
-  localparam real pole1 = 1.0 - int1_leak;
-  localparam real pole2 = 1.0 - int2_leak;
 
   real x1, x2;           // integrator outputs, differential V
   real v;                // DAC level, +1 or -1
@@ -73,6 +78,23 @@ module elkwave_model #(
     if (slew_time >= window)
       return direction * slew * window;
     return step - direction * slew * tau * $exp(-(window - slew_time) / tau);
+  endfunction
+
+  // Charge conservation over phase 2 with the virtual ground at e(x) = vg1 x + vg3 x^3:
+  // x' + (1 + c) e(x') = x + e(x) + step. With vg1 = vg3 = 0 it is x' = x + step, and with vg3 = 0
+  // the pole is (1 + vg1)/(1 + (1 + c) vg1), the leak of a finite DC gain. Newton's method from
+  // the linear solution; the fit keeps e rising over the swing, so the iteration converges.
+  function automatic real transfer(input real x, input real step, input real c, input real vg1, input real vg3);
+    real rhs, next, f, slope;
+    integer i;
+    rhs = x + vg1 * x + vg3 * x * x * x + step;
+    next = rhs / (1.0 + (1.0 + c) * vg1);
+    for (i = 0; i < 6; i = i + 1) begin
+      f = next + (1.0 + c) * (vg1 * next + vg3 * next * next * next) - rhs;
+      slope = 1.0 + (1.0 + c) * (vg1 + 3.0 * vg3 * next * next);
+      next = next - f / slope;
+    end
+    return next;
   endfunction
 
   function automatic real clip(input real x, input real limit);
@@ -111,11 +133,13 @@ module elkwave_model #(
       preset = 1'b0;
       v = decision ? 1.0 : -1.0;
 
-      u1 = vin + int1_offset + int1_noise * gauss();
+      u1 = vin + int1_input_d2 * vin * vin + int1_input_d3 * vin * vin * vin + int1_offset + int1_noise * gauss();
       u2 = x1 + int2_offset + int2_noise * gauss();
 
-      x2 = clip(pole2 * x2 + settle(int2_gain * (a_i2 * u2 + a_f2 * vref * v), int2_tau, int2_slew, int2_window), int2_swing);
-      x1 = clip(pole1 * x1 + settle(int1_gain * (a_i1 * u1 + a_f1 * vref * v), int1_tau, int1_slew, int1_window), int1_swing);
+      x2 = clip(transfer(x2, settle(int2_gain * a_i2 * u2 + int2_dac_gain * a_f2 * vref * v, int2_tau, int2_slew, int2_window),
+                         int2_ratio, int2_vg1, int2_vg3), int2_swing);
+      x1 = clip(transfer(x1, settle(int1_gain * a_i1 * u1 + int1_dac_gain * a_f1 * vref * v, int1_tau, int1_slew, int1_window),
+                         int1_ratio, int1_vg1, int1_vg3), int1_swing);
     end
     dout <= decision;
   end

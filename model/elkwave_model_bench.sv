@@ -4,15 +4,23 @@
 module elkwave_model_bench #(
   parameter real vref = 0.5,
   parameter real int1_gain = 1.0,
-  parameter real int1_leak = 0.0,
+  parameter real int1_dac_gain = 1.0,
+  parameter real int1_ratio = 1.0 / 3.0,
+  parameter real int1_vg1 = 0.0,
+  parameter real int1_vg3 = 0.0,
   parameter real int1_swing = 1.0e3,
   parameter real int1_tau = 0.0,
   parameter real int1_slew = 0.0,
   parameter real int1_window = 13.4e-9,
   parameter real int1_offset = 0.0,
+  parameter real int1_input_d2 = 0.0,
+  parameter real int1_input_d3 = 0.0,
   parameter real int1_noise = 0.0,
   parameter real int2_gain = 1.0,
-  parameter real int2_leak = 0.0,
+  parameter real int2_dac_gain = 1.0,
+  parameter real int2_ratio = 1.0,
+  parameter real int2_vg1 = 0.0,
+  parameter real int2_vg3 = 0.0,
   parameter real int2_swing = 1.0e3,
   parameter real int2_tau = 0.0,
   parameter real int2_slew = 0.0,
@@ -33,15 +41,16 @@ module elkwave_model_bench #(
   real vin = 0.0;
 
   real dc, amplitude;
-  integer points, bin, n, file;
-  string path;
+  integer points, bin, n, file, states;
+  string path, states_path;
 
   elkwave_model #(
     .vref(vref),
-    .int1_gain(int1_gain), .int1_leak(int1_leak), .int1_swing(int1_swing),
+    .int1_gain(int1_gain), .int1_dac_gain(int1_dac_gain), .int1_ratio(int1_ratio), .int1_vg1(int1_vg1), .int1_vg3(int1_vg3), .int1_swing(int1_swing),
     .int1_tau(int1_tau), .int1_slew(int1_slew), .int1_window(int1_window),
-    .int1_offset(int1_offset), .int1_noise(int1_noise),
-    .int2_gain(int2_gain), .int2_leak(int2_leak), .int2_swing(int2_swing),
+    .int1_offset(int1_offset), .int1_input_d2(int1_input_d2), .int1_input_d3(int1_input_d3),
+    .int1_noise(int1_noise),
+    .int2_gain(int2_gain), .int2_dac_gain(int2_dac_gain), .int2_ratio(int2_ratio), .int2_vg1(int2_vg1), .int2_vg3(int2_vg3), .int2_swing(int2_swing),
     .int2_tau(int2_tau), .int2_slew(int2_slew), .int2_window(int2_window),
     .int2_offset(int2_offset), .int2_noise(int2_noise),
     .comparator_offset(comparator_offset), .comparator_hysteresis(comparator_hysteresis),
@@ -71,6 +80,16 @@ module elkwave_model_bench #(
       $fatal(1);
     end
 
+    // The held x1 and x2 after each update, one line a bit, when +states=FILE is given.
+    states = 0;
+    if ($value$plusargs("states=%s", states_path)) begin
+      states = $fopen(states_path, "w");
+      if (states == 0) begin
+        $display("error: can't write %s", states_path);
+        $fatal(1);
+      end
+    end
+
     // RESET
     // Released between edges, so the first rising edge after release takes the first decision.
     repeat (4) @(posedge clk);
@@ -84,9 +103,13 @@ module elkwave_model_bench #(
       @(posedge clk);
       @(negedge clk);
       $fdisplay(file, "%0d", dout);
+      if (states != 0)
+        $fdisplay(states, "%.9f %.9f", dut.x1, dut.x2);
     end
 
     $fclose(file);
+    if (states != 0)
+      $fclose(states);
     $finish;
   end
 

@@ -9,15 +9,25 @@ namespace eval runs {
 }
 
 # Parameters go to the bench's root module, so every run is compiled with its own set. An empty
-# dict gives the ideal blocks.
+# dict gives the ideal blocks. Keys that are not parameters of the bench, such as the fits'
+# residuals, are left out.
 proc runs::compile {name parameters} {
     variable root
     set dir [file join $::env(SIGNOFF_DIR) model]
     file mkdir $dir
     set image [file join $dir $name.vvp]
+    set channel [open [file join $root model elkwave_model_bench.sv] r]
+    set names [regexp -all -inline {parameter\s+(?:real|integer)\s+([A-Za-z0-9_]+)} [read $channel]]
+    close $channel
+    set known {}
+    foreach {match parameter} $names {
+        lappend known $parameter
+    }
     set command [list iverilog -g2012 -o $image]
     dict for {key value} $parameters {
-        lappend command -P elkwave_model_bench.$key=[format %.9g $value]
+        if {[lsearch -exact $known $key] >= 0} {
+            lappend command -P elkwave_model_bench.$key=[format %.9g $value]
+        }
     }
     lappend command [file join $root model elkwave_model.sv] [file join $root model elkwave_model_bench.sv]
     if {[catch {exec {*}$command 2>@1} message]} {
@@ -50,7 +60,7 @@ proc runs::tone {image name dbfs bin} {
     variable band
     variable points
     set path [simulate $image $name +points=$points +amplitude=[format %.9g [amplitude $dbfs]] +bin=$bin]
-    return [spectrum::analyse [spectrum::read_bits $path] $rate $band $bin]
+    return [spectrum::analyse [spectrum::read_bits $path] $rate $band $bin $points]
 }
 
 # ONES DENSITY FROM RESET
