@@ -157,3 +157,23 @@ This review read the drawn integrator, the model, the measurement and the decima
      - costs CI time
      - A step bound only where settling is measured.
      - Done: a breakpoint every 20 ps from just before the measured phase 2 holds the steps there under 10 ps. It gave 9.538 and 11.890 ns at tt and ss_hot against 9.536 and 11.889 ns, in about 2 minutes of CPU a corner (CI run of commit 3a78fff).
+   * - R31
+     - The spectrum tests could not fail CI: with a factor of 2 planted in the power sum of a copy, the test printed four misses and exited 0, because the exit code counted only errors.
+     - a check that can't fail
+     - A named list of known misses, each with its reason; any other miss, and a listed case that passes, exits non-zero.
+     - Done: ``tests/spectrum.test``, ``tests/plots.test`` and ``tests/blocks.test``. With ``tests/cases/spectrum_noise_counted_twice.patch`` on a copy, the spectrum test exits 1 with four misses (``doc/design-notes.md``, SNDR measurement). A record of another length than planned now fails (case ``short_record``).
+   * - R32
+     - The model's block fits could not fail: a negative int1 leak at every corner, settling measured against the value where phase 2 ends, nothing range-checked, and fixed PWL phases.
+     - the model's figures are not tied to the circuit
+     - The OTA's transfer from the virtual ground, settling against the fitted asymptote, fits that fail the bench, phases from clock_gen.
+     - Done at tt and ss_hot: ``model/blocks.tcl`` prints each fit with its limits, and ``tests/blocks.test`` checks the fits and their failures. ss_cold and ff_cold have not been run on this code.
+   * - R33
+     - The SFDR row judged a noise bin, and the model had no distortion.
+     - the SFDR row can't see distortion
+     - An x1-dependent charge transfer, input-sampling distortion, and HD2 and HD3 printed.
+     - Done at tt and ss_hot: the model compresses through its measured virtual ground, the sampling deck gives the input's second- and third-order terms at the corner, and the model bench prints hd2_db, hd3_db and the spur's frequency. SFDR is still set by a bin of shaped noise near 480 kHz, with HD3 at -93.2 dBc at tt and -78.0 dBc at ss_hot.
+   * - R34
+     - The agreement row passed trivially: an int1 offset from -9 to +10.5 mV and a gain of 0.8 on either integrator still passed.
+     - the model's main comparison is weak
+     - Own rows on the same runs: the first differing decision, and the held x1 and x2 until then.
+     - Done at tt: rows agreement_first_difference, agreement_x1_difference and agreement_x2_difference. The model gives 14 cycles, 1.41 % and 3.82 %, and each of four model faults fails at least one row (``doc/design-notes.md``, Model). The other corners have not been run.

@@ -443,7 +443,18 @@ The comparator's offset and hysteresis read 0 at both corners, at the staircase'
 
 The sndr row is out of reach of this loop, as the architecture's known limits and review finding R3 say. Three attempts (before this model): the corner's blocks gave 54.60 to 55.14 dB (54.60 dB at ff_cold, the worst corner), ideal blocks 55.20 dB, and the best tone level (-2 dBFS) 56.50 to 56.97 dB. The row stays in the pending list.
 
-The `agreement` bench runs the loop deck on transistors (int1 extracted) at 0.2519 V, the middle of a count plateau (R8), and the model with the same corner's block parameters from reset. In the CI run of commit b4a46a6, with the earlier model, all four corners counted 193 ones on both (delta 0).
+The `agreement` bench runs the loop deck on transistors (int1 extracted) at 0.2519 V, the middle of a count plateau (R8), and the model with the same corner's block parameters from reset. In the CI run of commit b4a46a6, with the earlier model, all four corners counted 193 ones on both (delta 0). The count alone passes an int1 offset from -9 to +10.5 mV and a gain of 0.8 on either integrator, so the same runs also compare the decision streams cycle by cycle, and the held x1 and x2 (read 0.6 ns before p1 falls on transistors, after each update in the model) until the first decision that differs. Three rows judge them.
+
+| Figure (agreement, tt) | Limit | Model | Ideal model | int1 offset +10 mV | int1 offset -10 mV | int1 gains x 0.8 | int2 gains x 0.8 |
+|---|---|---|---|---|---|---|---|
+| Ones density delta | at most 0.01 | 0 | 0 | 0.0117 | 0.0078 | 0 | 0 |
+| First differing cycle | at least 12 | 14 | 26 | 6 | 10 | 2 | 14 |
+| Largest held x1 difference before it (% of vref) | at most 3 | 1.41 | 1.05 | 4.53 | 5.81 | 10.14 | 1.41 |
+| Largest held x2 difference before it (% of vref) | at most 5 | 3.82 | 5.00 | 6.12 | 16.04 | 6.10 | 7.83 |
+
+Run: `signoff sim signoff/elkwave.toml agreement --corner tt --samples 0 --out build/try/agreement_tt`, transistors with int1 extracted (193 ones) against the model with the tt parameters of the run `build/try/model_tt_final`. The faulted columns were computed once, outside the project, by compiling the model with the changed parameter and comparing it with the same run's saved transistor waveform, so they are model faults against the real transistors. Every fault fails at least one of the new rows, and the model with the fitted blocks passes all three. The margins are thin (14 against 12 cycles, 3.82 against 5 %), and ss_hot, ss_cold and ff_cold have not been run with the new rows.
+
+The states show why the fitted model departs first at cycle 14: its int1 steps differ from the loop's by about 1 mV a cycle (-0.0812 and 0.2496 V against -0.0821 and 0.2506 V on transistors). The block deck fits an input gain of 1.006 and a DAC gain of 0.995, while the loop's steps give about 1.003 and 0.998, so the block deck's input conditions still differ from the loop's by about 0.3 % of gain. The ideal model, which has neither error, stays with the transistors until cycle 26.
 
 With the tone moved across the band at -6 dBFS (`scripts/datasheet_data.tcl`, the earlier model at tt), SFDR is 74.6 to 75.6 dB from 10 to 100 kHz and from 200 to 400 kHz, 70.7 dB at 124.6 kHz and 67.1 dB at 150 kHz, whose third harmonic (450 kHz) lies in band (R2). The sfdr row takes the 30.6 kHz tone alone. The datasheet lists the whole sweep.
 
