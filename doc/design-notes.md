@@ -435,7 +435,7 @@ int2's residual limit is twice int1's, because an error of int2 reaches the inpu
 | int2 tau (ns), slew (V/ns), window (ns), swing (V) | | 2.80, 0.76, 12.4, 1.15 | 4.00, 0.35, 11.2, 1.03 | |
 | int1 input sampling, second and third order (1/V, 1/V^2) | | 1.3e-4, -3.8e-4 | -3.7e-4, -1.6e-3 | |
 
-Runs: `signoff sim signoff/elkwave.toml model --corner tt --samples 0 --out build/try/model_tt` and the same at ss_hot, model with the corner's block parameters, int1 extracted, tone on bin 251 (30.64 kHz), 2^18 points. The tt run began just before int2's residual limit was raised from 1 % to 2 % of its step, and its figures do not depend on that limit. ss_cold and ff_cold have not been run on this code. The ideal blocks run at tt only, and at -6 dBFS only, so they have no peak SNDR or dynamic range of their own (55.20 and 56.52 dB at -2 dBFS, and 62.83 dB, in the earlier runs). Each run took about 10 minutes of CPU with two other simulations on the machine: 3.6 minutes for the block deck, 0.8 for the sampling deck, 1.3 for the noise deck, and about 15 s for each of the ten tone runs (10 s in Icarus, 5 s in the FFT). That is over the 6 minutes aimed at, and the bench's `minutes` is 30.
+Runs: `signoff sim signoff/elkwave.toml model --corner tt --samples 0 --out build/try/model_tt_final` and `... --corner ss_hot ... --out build/try/model_ss_hot` on commit e79bf20, model with the corner's block parameters, int1 extracted, tone on bin 251 (30.64 kHz), 2^18 points. ss_cold and ff_cold have not been run on this code. The ideal blocks run at tt only, and at -6 dBFS only, so they have no peak SNDR or dynamic range of their own (55.20 and 56.52 dB at -2 dBFS, and 62.83 dB, in the earlier runs). Each run took 9.6 (tt) and 10.0 minutes (ss_hot) of CPU with two other simulations on the machine: 3.6 minutes for the block deck, 0.8 for the sampling deck, 1.3 for the noise deck, and about 15 s for each of the ten tone runs (10 s in Icarus, 5 s in the FFT). That is over the 6 minutes aimed at, and the bench's `minutes` is 30. The agreement bench took 29.3 minutes at tt beside two other runs (18.1 before), and its `minutes` is 60.
 
 Where HD3 and the largest spur differ, the sfdr row is set by the largest in-band bin other than the tone and DC, which at -6 dBFS is a bin of shaped noise near the band edge (481 kHz at tt, 474.6 kHz at ss_hot), not the third harmonic at 91.9 kHz. At ss_hot HD3 is -78.0 dBc, 3 dB under that bin. The harmonic comes from int1's compression (2.85 % on a step to 0.66 V at ss_hot) and int2's, and the sampled input's third-order term adds about -96 dBc.
 
@@ -565,7 +565,9 @@ CI's time is set by the thirteen whole-loop runs with int1 extracted (four corne
 | int1_settle, 10 ps bound over 346 ns | 408 | 408 | | |
 | int1_settle, 0.2 ns bound alone | 82 | 89 | | |
 | int1_settle, 0.2 ns bound and a 20 ps breakpoint grid in the measured phase (kept) | 124 | 129 | | |
-| model, ideal sweep at tt only (kept) | 280 | 211 | | |
+| model, ideal sweep at tt only | 280 | 211 | | |
+| model, clock_gen block deck, sampling deck, ideal blocks at -6 dBFS only (kept), two other runs on the machine | 575 | 597 | | |
+| agreement, the same block runs and the loop, two other runs on the machine | 1760 | | | |
 | int1_loop_gain | 302 | | | |
 | int2_loop_gain | 175 | | | |
 | noise | 107 | | | |
