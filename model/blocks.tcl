@@ -21,8 +21,8 @@ namespace eval blocks {
     # FIT LIMITS
     # Each held-output fit must have a positive slope of the virtual ground against the output
     # over the levels it covers (a pole below 1), a charge-transfer gain that a ratio of matched
-    # unit capacitors can give, residuals at the level of the solver's accuracy, and every level
-    # it takes inside the measured swing.
+    # unit capacitors can give, residuals under the size of the gain errors it is meant to find,
+    # and every level it takes inside the measured swing.
     variable gain_low 0.9
     variable gain_high 1.1
     # rms residual a step, as a share of the largest fitted step. int2's error reaches the input
