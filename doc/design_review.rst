@@ -166,7 +166,7 @@ This review read the drawn integrator, the model, the measurement and the decima
      - The model's block fits could not fail: a negative int1 leak at every corner, settling measured against the value where phase 2 ends, nothing range-checked, and fixed PWL phases.
      - the model's figures are not tied to the circuit
      - The OTA's transfer from the virtual ground, settling against the fitted asymptote, fits that fail the bench, phases from clock_gen.
-     - Done at tt and ss_hot: ``model/blocks.tcl`` prints each fit with its limits, and ``tests/blocks.test`` checks the fits and their failures. ss_cold and ff_cold have not been run on this code.
+     - Done at tt and ss_hot: ``model/blocks.tcl`` prints each fit with its limits, and ``tests/blocks.test`` checks the fits and their failures. At ss_cold the bench fails on int2's fit residual (10.9 mV against 8.0 mV), which is open.
    * - R33
      - The SFDR row judged a noise bin, and the model had no distortion.
      - the SFDR row can't see distortion

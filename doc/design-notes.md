@@ -435,7 +435,7 @@ int2's residual limit is twice int1's, because an error of int2 reaches the inpu
 | int2 tau (ns), slew (V/ns), window (ns), swing (V) | | 2.80, 0.76, 12.4, 1.15 | 4.00, 0.35, 11.2, 1.03 | |
 | int1 input sampling, second and third order (1/V, 1/V^2) | | 1.3e-4, -3.8e-4 | -3.7e-4, -1.6e-3 | |
 
-Runs: `signoff sim signoff/elkwave.toml model --corner tt --samples 0 --out build/try/model_tt_final` and `... --corner ss_hot ... --out build/try/model_ss_hot` on commit e79bf20, model with the corner's block parameters, int1 extracted, tone on bin 251 (30.64 kHz), 2^18 points. ss_cold and ff_cold have not been run on this code. The ideal blocks run at tt only, and at -6 dBFS only, so they have no peak SNDR or dynamic range of their own (55.20 and 56.52 dB at -2 dBFS, and 62.83 dB, in the earlier runs). Each run took 9.6 (tt) and 10.0 minutes (ss_hot) of CPU with two other simulations on the machine: 3.6 minutes for the block deck, 0.8 for the sampling deck, 1.3 for the noise deck, and about 15 s for each of the ten tone runs (10 s in Icarus, 5 s in the FFT). That is over the 6 minutes aimed at, and the bench's `minutes` is 30. The agreement bench took 29.3 minutes at tt beside two other runs (18.1 before), and its `minutes` is 60.
+Runs: `signoff sim signoff/elkwave.toml model --corner tt --samples 0 --out build/try/model_tt_final` and `... --corner ss_hot ... --out build/try/model_ss_hot` on commit e79bf20, model with the corner's block parameters, int1 extracted, tone on bin 251 (30.64 kHz), 2^18 points. At ss_cold the bench fails on int2's fit (below), and ff_cold's figures are not in this table. The ideal blocks run at tt only, and at -6 dBFS only, so they have no peak SNDR or dynamic range of their own (55.20 and 56.52 dB at -2 dBFS, and 62.83 dB, in the earlier runs). Each run took 9.6 (tt) and 10.0 minutes (ss_hot) of CPU with two other simulations on the machine: 3.6 minutes for the block deck, 0.8 for the sampling deck, 1.3 for the noise deck, and about 15 s for each of the ten tone runs (10 s in Icarus, 5 s in the FFT). That is over the 6 minutes aimed at, and the bench's `minutes` is 30. The agreement bench took 29.3 minutes at tt beside two other runs (18.1 before), and its `minutes` is 60.
 
 Where HD3 and the largest spur differ, the sfdr row is set by the largest in-band bin other than the tone and DC, which at -6 dBFS is a bin of shaped noise near the band edge (481 kHz at tt, 474.6 kHz at ss_hot), not the third harmonic at 91.9 kHz. At ss_hot HD3 is -78.0 dBc, 3 dB under that bin. The harmonic comes from int1's compression (2.85 % on a step to 0.66 V at ss_hot) and int2's, and the sampled input's third-order term adds about -96 dBc.
 
@@ -468,6 +468,10 @@ With the tone moved across the band at -6 dBFS (`scripts/datasheet_data.tcl`, th
 Run: `make density-sweep` on commit 829e569, about 16 minutes of CPU a point, and the model from a `signoff sim signoff/elkwave.toml model --corner tt` run of the same tree. The two differ by one count at 0.2 V only. Supply power stayed between 0.892 and 0.895 mW over the sweep.
 
 The planted circuit fault `tests/faults/bias_gen_reference_oversized.patch` makes bias_gen's PMOS reference diode eight units wide, so every current mirrored from vbp falls to about an eighth. With the earlier model it gave -4.7 dB of SNDR and 0.5 dB of SFDR at tt, so the sfdr row caught it. It has not been run on the present bench.
+
+### Failure: int2's fit at ss_cold
+
+At ss_cold (`signoff sim signoff/elkwave.toml model --corner ss_cold --samples 0 --out build/try/model_ss_cold`, commit 1562493) the bench stops on int2's fit: an rms residual of 10.9 mV against its limit of 8.0 mV. int2's virtual ground reads a DC gain of 35.3 dB there, and the cubic leaves 7.2 mV rms of it unexplained (0.35 mV at ff_cold, 1.2 mV at tt), so int2's held output at ss_cold depends on more than its own level. The limit stays. The cause is still open, and until it is found the model rows have no figure at ss_cold. int1's fit passes there (DC gain 47.9 dB, residual 1.06 mV against 3.3 mV). At ff_cold both fits pass (int1 57.2 dB and 0.63 mV, int2 50.0 dB and 0.65 mV).
 
 ### Failure: held outputs read in the non-overlap gap
 
