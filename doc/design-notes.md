@@ -435,7 +435,7 @@ int2's residual limit is twice int1's, because an error of int2 reaches the inpu
 | int2 tau (ns), slew (V/ns), window (ns), swing (V) | | 2.80, 0.76, 12.4, 1.15 | 4.00, 0.35, 11.2, 1.03 | |
 | int1 input sampling, second and third order (1/V, 1/V^2) | | 1.3e-4, -3.8e-4 | -3.7e-4, -1.6e-3 | |
 
-Runs: `signoff sim signoff/elkwave.toml model --corner tt --samples 0 --out build/try/model_tt_final` and `... --corner ss_hot ... --out build/try/model_ss_hot` on commit e79bf20, model with the corner's block parameters, int1 extracted, tone on bin 251 (30.64 kHz), 2^18 points. At ss_cold the bench fails on int2's fit (below), and ff_cold's figures are not in this table. The ideal blocks run at tt only, and at -6 dBFS only, so they have no peak SNDR or dynamic range of their own (55.20 and 56.52 dB at -2 dBFS, and 62.83 dB, in the earlier runs). Each run took 9.6 (tt) and 10.0 minutes (ss_hot) of CPU with two other simulations on the machine: 3.6 minutes for the block deck, 0.8 for the sampling deck, 1.3 for the noise deck, and about 15 s for each of the ten tone runs (10 s in Icarus, 5 s in the FFT). That is over the 6 minutes aimed at, and the bench's `minutes` is 30. The agreement bench took 29.3 minutes at tt beside two other runs (18.1 before), and its `minutes` is 60.
+Runs: `signoff sim signoff/elkwave.toml model --corner tt --samples 0 --out build/try/model_tt_final` and `... --corner ss_hot ... --out build/try/model_ss_hot` on commit e79bf20, model with the corner's block parameters, int1 extracted, tone on bin 251 (30.64 kHz), 2^18 points. At ss_cold the bench fails on int2's fit (below). At ff_cold (`--out build/try/model_ff_cold`, commit 1562493) the model gives 55.03 dB of SNDR and 75.77 dB of SFDR at -6 dBFS, with the largest spur at 477.3 kHz, HD2 at -76.7 dBc and HD3 at -85.1 dBc, 57.12 dB of peak SNDR and 62.58 dB of dynamic range. The ideal blocks run at tt only, and at -6 dBFS only, so they have no peak SNDR or dynamic range of their own (55.20 and 56.52 dB at -2 dBFS, and 62.83 dB, in the earlier runs). Each run took 9.6 (tt) and 10.0 minutes (ss_hot) of CPU with two other simulations on the machine: 3.6 minutes for the block deck, 0.8 for the sampling deck, 1.3 for the noise deck, and about 15 s for each of the ten tone runs (10 s in Icarus, 5 s in the FFT). That is over the 6 minutes aimed at, and the bench's `minutes` is 30. The agreement bench took 29.3 minutes at tt beside two other runs (18.1 before), and its `minutes` is 60.
 
 Where HD3 and the largest spur differ, the sfdr row is set by the largest in-band bin other than the tone and DC, which at -6 dBFS is a bin of shaped noise near the band edge (481 kHz at tt, 474.6 kHz at ss_hot), not the third harmonic at 91.9 kHz. At ss_hot HD3 is -78.0 dBc, 3 dB under that bin. The harmonic comes from int1's compression (2.85 % on a step to 0.66 V at ss_hot) and int2's, and the sampled input's third-order term adds about -96 dBc.
 
