@@ -25,9 +25,8 @@ namespace eval blocks {
     # and every level it takes inside the measured swing.
     variable gain_low 0.9
     variable gain_high 1.1
-    # rms residual a step, as a share of the largest fitted step. int2's error reaches the input
-    # through int1, divided in band by a_i1/(1 - z^-1), so it is allowed twice int1's.
-    variable residual_limit {int1 0.01 int2 0.02}
+    # rms residual a step, as a share of the largest fitted step
+    variable residual_limit {int1 0.01 int2 0.01}
     variable swing_margin 0.9        ;# fit levels within this share of the swing
     variable settle_residual_limit 0.02 ;# rms of the waveform fit, share of the step
     variable final_limit 0.02        ;# asymptote against the held fit's final value, share of the step
@@ -155,7 +154,11 @@ namespace eval blocks {
         U {0.49 0} D {-0.49 1} H {0.5 1} L {-0.5 0} T {0.25 0} t {-0.25 1}
         W {0.0 0} w {0.0 1} O {-0.25 0} o {0.25 1}
     }
-    variable fit_sequence WTHHoDDDLLUUUUHotDDDLOTUU
+    variable fit_sequence WwwWWwwWWTHHoDDDLLUUUUHotDDDLOTUU
+    # The first steps after reset are left out of every fit, because int2's CMFB is still settling
+    # there at ss_cold: its virtual ground read 34 mV at 0.40 V in the second step against 1.8 mV
+    # at 0.36 V later in the same run.
+    variable settle_in 8
     variable rail_sequence UUUUDDDDDDDDDDD
 }
 
@@ -187,11 +190,13 @@ proc blocks::plan {} {
         ideal1 $ideal1 ideal2 $ideal2]
 }
 
-# Fit rows are the planned steps before the rails whose ideal levels stay within limit.
+# Fit rows are the planned steps after the settling-in and before the rails whose ideal levels
+# stay within limit.
 proc blocks::fit_rows {plan name limit} {
+    variable settle_in
     set rows {}
     set levels [dict get $plan ideal$name]
-    for {set k 0} {$k < [dict get $plan fit_steps]} {incr k} {
+    for {set k $settle_in} {$k < [dict get $plan fit_steps]} {incr k} {
         if {abs([lindex $levels $k]) <= $limit && abs([lindex $levels [expr {$k + 1}]]) <= $limit} {
             lappend rows $k
         }
@@ -202,13 +207,14 @@ proc blocks::fit_rows {plan name limit} {
 # The settling steps: int1's largest planned step from near zero, and int2's largest step.
 proc blocks::settle_steps {plan} {
     variable vref
+    variable settle_in
     set ideal1 [dict get $plan ideal1]
     set y [dict get $plan y]
     set best1 0
     set best2 0
     set largest1 0.0
     set largest2 0.0
-    for {set k 0} {$k < [dict get $plan fit_steps]} {incr k} {
+    for {set k $settle_in} {$k < [dict get $plan fit_steps]} {incr k} {
         set step1 [expr {abs([lindex $ideal1 [expr {$k + 1}]] - [lindex $ideal1 $k])}]
         if {abs([lindex $ideal1 $k]) < 0.05 && $step1 > $largest1 + 1e-9} {
             set largest1 $step1
