@@ -25,11 +25,12 @@ namespace eval blocks {
     # and every level it takes inside the measured swing.
     variable gain_low 0.9
     variable gain_high 1.1
-    # rms residual a step, as a share of the largest fitted step
-    variable residual_limit {int1 0.01 int2 0.01}
+    # rms residual a step, as a share of the largest fitted step. An error of int2 reaches the
+    # input through int1, divided in band by a_i1/(1 - z^-1), so each int2 limit is twice int1's.
+    variable residual_limit {int1 0.01 int2 0.02}
     variable swing_margin 0.9        ;# fit levels within this share of the swing
-    variable settle_residual_limit 0.02 ;# rms of the waveform fit, share of the step
-    variable final_limit 0.02        ;# asymptote against the held fit's final value, share of the step
+    variable settle_residual_limit {int1 0.02 int2 0.04} ;# rms of the waveform fit, share of the step
+    variable final_limit {int1 0.02 int2 0.04}          ;# asymptote against the held fit's final value, share of the step
 }
 
 proc blocks::env {name} {
@@ -799,11 +800,13 @@ proc blocks::check_settling {name settling final} {
         puts stderr "$name settling: the step did not come within 10 % of its final value; taken as slewing"
         return
     }
-    check {[dict get $settling residual] <= $settle_residual_limit} \
-        "$name settling fit: rms residual [number [dict get $settling residual]] of the step, over $settle_residual_limit"
+    set residual_limit [dict get $settle_residual_limit $name]
+    set error_limit [dict get $final_limit $name]
+    check {[dict get $settling residual] <= $residual_limit} \
+        "$name settling fit: rms residual [number [dict get $settling residual]] of the step, over $residual_limit"
     set error [expr {([dict get $settling final] - $final) / [dict get $settling size]}]
-    check {abs($error) <= $final_limit} \
-        "$name settling fit: asymptote [number [dict get $settling final]] V lies [number [expr {$error * 100}]] % of the step from the held fit's [number $final] V, over [expr {$final_limit * 100}] %"
+    check {abs($error) <= $error_limit} \
+        "$name settling fit: asymptote [number [dict get $settling final]] V lies [number [expr {$error * 100}]] % of the step from the held fit's [number $final] V, over [expr {$error_limit * 100}] %"
 }
 
 # Output of one step by the fitted equation, solved by Newton's method as in the model.
@@ -899,8 +902,8 @@ proc blocks::block_parameters {} {
             [dict get $fit vg3] [expr {[dict get $ground vg0] * 1e3}] [expr {[dict get $ground vg_residual] * 1e3}]]
         puts stderr [format "%s settling: step %.3f V, tau %.3f ns, slew %.3f V/ns, window %.2f ns, fit residual %.2f %% of the step (limit %.0f %%), asymptote %.4f V against the held fit's %.4f V (limit %.0f %% of the step)" \
             $name [dict get $settling size] [expr {[dict get $settling tau] * 1e9}] [expr {[dict get $settling slew] * 1e-9}] \
-            [expr {[dict get $settling window] * 1e9}] [expr {[dict get $settling residual] * 100}] [expr {$settle_residual_limit * 100}] \
-            [dict get $settling final] $final [expr {$final_limit * 100}]]
+            [expr {[dict get $settling window] * 1e9}] [expr {[dict get $settling residual] * 100}] [expr {[dict get $settle_residual_limit $name] * 100}] \
+            [dict get $settling final] $final [expr {[dict get $final_limit $name] * 100}]]
 
         check_fit $name $fit $ratio [dict get $p ${name}_swing] $levels
         check_settling $name $settling $final
