@@ -53,8 +53,7 @@ cdout dout 0 32f
 
 .control
 set num_threads=1
-save v(dout) v(xdut.rsts) vdd#branch v(xdut.xint1.gp) v(xdut.xint1.gn)
-save @r.xdut.rs_int1[i] @r.xdut.rs_int2[i] @r.xdut.rs_cmp[i] @r.xdut.rs_clk[i] @r.xdut.rs_bias[i]
+save v(dout) v(xdut.rsts) vdd#branch v(xdut.xint1.gp) v(xdut.xint1.gn) @r.xdut.rs_int1[i] @r.xdut.rs_int2[i] @r.xdut.rs_cmp[i] @r.xdut.rs_clk[i] @r.xdut.rs_bias[i]
 run
 
 * RESET RELEASE AND FIRST DECISION

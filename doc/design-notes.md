@@ -456,6 +456,21 @@ The loop bench's `minutes` is 45, about 2.8 times its slowest run in the table o
 
 We checked the count once against the waveform. The tt run without the shunt (below), with the first comparator, also wrote dout out at every time point, and a short Tcl script outside the project read it at the same 256 instants with linear interpolation. It counted 191 ones, as the bench printed for that run.
 
+### Supply current by block
+
+The loop deck reads each block's supply current in its strap of the top cell, averaged over the 256 counted cycles, beside the budgets of the plan.
+
+| Block, current (uA) | Budget at tt | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| int1 (OTA1, its local bias and CMFB) | 400 | 355.9 | 319.8 | 285.9 | 394.8 |
+| int2 (OTA2) | 150 | 180.4 | 162.7 | 143.0 | 198.8 |
+| Comparator | 20 | 3.0 | 2.6 | 2.5 | 3.4 |
+| Clock generator and switch drivers | 120 | 142.0 | 122.5 | 121.6 | 163.8 |
+| Bias generator and vcmo divider | 80 | 52.8 | 46.5 | 42.2 | 60.1 |
+| Supply power (mW), row 1.5 at tt | 0.92 | 0.894 | 0.718 | 0.654 | 1.098 |
+
+Runs: the loop bench in the CI run of commit b29eb16, int1 extracted, the other blocks schematic. The blocks and the 10 uA ibias add up to the supply current within 0.1 %. OTA2 and the clock generator stay over their budgets (budget_power in the pending list).
+
 ### Failure: the loop deck ran out of time
 
 The first deck stepped at 20 ps under `method=gear reltol=1e-4`, which the configuration set for every bench, and signoff stopped it after 30 minutes at tt. The first `.tran` argument caps the step, so 8.6 us took at least 430,000 points, and gear with a tight reltol multiplied the cost of each. The clock edges are breakpoints, so the step bound adds nothing where the circuit switches. The deck now runs with ngspice's defaults (trap, reltol 1e-3) and a 0.5 ns bound, and the solver options live in the short decks that were validated with them. The same change brought the startup deck from over 17 minutes to under 5.
