@@ -201,17 +201,17 @@ This review read the drawn integrator, the model, the measurement and the decima
      - The model's block fits could not fail: a negative int1 leak at every corner, settling measured against the value where phase 2 ends, nothing range-checked, and fixed PWL phases.
      - the model's figures are not tied to the circuit
      - The OTA's transfer from the virtual ground, settling against the fitted asymptote, fits that fail the bench, phases from clock_gen.
-     - Done at tt and ss_hot: ``model/blocks.tcl`` prints each fit with its limits, and ``tests/blocks.test`` checks the fits and their failures. At ss_cold the bench fails on int2's fit residual (10.9 mV against 8.0 mV), which is open.
+     - Done: ``model/blocks.tcl`` prints each fit with its limits at every corner, and ``tests/blocks.test`` checks the fits and their failures. At ss_cold int2's fit first failed (10.9 mV against 8.0 mV) because its CMFB still settles after reset; eight settling-in steps now stay out of every fit. Every corner's fits passed in the CI run of commit b29eb16.
    * - R33
      - The SFDR row judged a noise bin, and the model had no distortion.
      - the SFDR row can't see distortion
      - An x1-dependent charge transfer, input-sampling distortion, and HD2 and HD3 printed.
-     - Done at tt and ss_hot: the model compresses through its measured virtual ground, the sampling deck gives the input's second- and third-order terms at the corner, and the model bench prints hd2_db, hd3_db and the spur's frequency. SFDR is still set by a bin of shaped noise near 480 kHz, with HD3 at -93.2 dBc at tt and -78.0 dBc at ss_hot.
+     - Done: the model compresses through its measured virtual ground, the sampling deck gives the input's second- and third-order terms at the corner, and the model bench prints hd2_db, hd3_db and the spur's frequency at every corner. In the CI run of commit b29eb16 SFDR was set by a bin of shaped noise near 490 kHz at every corner, with HD3 at -90.5 dBc at tt and -77.4 dBc at ss_hot.
    * - R34
      - The agreement row passed trivially: an int1 offset from -9 to +10.5 mV and a gain of 0.8 on either integrator still passed.
      - the model's main comparison is weak
      - Own rows on the same runs: the first differing decision, and the held x1 and x2 until then.
-     - Done at tt: rows agreement_first_difference, agreement_x1_difference and agreement_x2_difference. The model gives 14 cycles, 1.41 % and 3.82 %, and each of four model faults fails at least one row (``doc/design-notes.md``, Model). The other corners have not been run.
+     - In part: rows agreement_first_difference, agreement_x1_difference and agreement_x2_difference. At tt the model gives 14 cycles, 1.41 % and 3.82 %, and each of four model faults fails at least one row (``doc/design-notes.md``, Model). agreement_x2_difference misses at ff_cold (11.93 %) and stands in the pending list. In the CI run of commit b29eb16 the agreement bench stopped before its loop, because the loop deck had gained a second save line (fixed in the next commit).
    * - R35
      - No decimator bench checks the words after a reset while din is live, and the bench's reference has no reset. A slip that gives the comb delays a starting value at their declaration and drops them from the reset branch passes both benches.
      - a logic slip escapes

@@ -14,7 +14,7 @@ Elkwave is a second-order, single-bit, switched-capacitor delta-sigma modulator 
 
 ## Results
 
-The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. The figures below are from the run of `make test` on a clean clone of commit 3a78fff (see the design notes, CI run), which reproduced those of the earlier CI runs. Integrator 1 is extracted from its layout wherever it appears (loop, start-up, settling, agreement, the model's block runs, and the loop-gain bench's clocked copy); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure. Model and transistors agree on the ones density at 0.2519 V at every corner (193 ones each), and at tt over a sweep from -0.4 to 0.4 V within one count of 256 (`make density-sweep`, outside CI).
+The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. The transistor figures below are from the run of `make test` on a clean clone of commit b29eb16, which reproduced those of commit 3a78fff, and the model's from the same run (see the design notes, CI run). Integrator 1 is extracted from its layout wherever it appears (loop, start-up, settling, agreement, the model's block runs, and the loop-gain bench's clocked copy); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure. Model and transistors agree on the ones density at 0.2519 V at every corner (193 ones each, CI run of commit 3a78fff with the earlier model), and at tt over a sweep from -0.4 to 0.4 V within one count of 256 (`make density-sweep`, outside CI).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -32,9 +32,9 @@ The whole circuit runs on transistors at every corner, with integrator 1 drawn a
 | Comparator resolve time, 1 mV (ns) | at most 5 | 0.788 | 1.352 | 1.616 | 0.502 | schematic |
 | Gap between phases (ns) | 0.5 to 1.5 | 0.803 | 1.236 | 1.256 | 0.556 | schematic |
 | Early-phase lead, least and most (ns) | 0.2 to 0.5 | 0.294, 0.294 | 0.411, 0.413 | 0.436, 0.439 | 0.222, 0.222 | schematic |
-| SNDR at -6 dBFS, 0 to 500 kHz (dB) | at least 60 | 54.99 | 55.14 | 54.99 | 54.60 | model (ideal loop 55.20) |
-| SFDR at -6 dBFS (dB) | at least 70 | 75.29 | 76.01 | 74.43 | 75.24 | model |
-| Decimator: mismatched words, unknown outputs, route violations | 0 | 0, 0, 0 | | | | RTL and routed flow, single runs |
+| SNDR at -6 dBFS, 0 to 500 kHz (dB) | at least 60 | 54.70 | 55.15 | 55.39 | 54.75 | model (ideal loop 55.20) |
+| SFDR at -6 dBFS (dB) | at least 70 | 74.91 | 75.53 | 74.99 | 75.62 | model |
+| Decimator: mismatched words, unknown outputs, route and antenna violations, unconstrained endpoints | 0 | 0, 0, 0, 0, 0 | | | | RTL and routed flow, single runs |
 | Decimator slack, setup and hold, slow and fast (ns) | at least 0 | 9.629, 0.287 (slow); 9.849, 0.122 (fast) | | | | routed flow, single run |
 
 The int1 loop-gain figures are taken at the clocked operating point of the extracted cell, with the OTA's schematic sub-blocks in the AC copies. Integrator 1's layout is 318.2 x 177.6 um (56,527 um2) and passes DRC and LVS (`signoff/int1.toml`). `doc/datasheet.md` is the datasheet, with the main curves and the area. `doc/design-notes.md` gives the rest of the figures, the crossings and the failures met, and `doc/design_review.rst` the review findings and their tests.

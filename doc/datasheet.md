@@ -36,7 +36,7 @@ The first valid word comes 33 clock cycles (1.03 us at 32 MHz) after the first r
 
 ## Performance
 
-Sources: "extracted" is the whole modulator on transistors with integrator 1 extracted from its layout and the other blocks as schematics; "schematic" is a bench of schematic sub-blocks; "model" is the real-number model with each corner's block parameters. Every figure in the table comes from the CI run of commit 3a78fff, which gave the same figures as the earlier CI runs of commits e7b93d2 (transistors) and b4a46a6 (model, agreement and decimator). Rows that miss stand in `signoff/pending` with their reasons.
+Sources: "extracted" is the whole modulator on transistors with integrator 1 extracted from its layout and the other blocks as schematics; "schematic" is a bench of schematic sub-blocks; "model" is the real-number model with each corner's block parameters. The transistor figures come from the CI run of commit b29eb16, which gave the same figures as the CI run of commit 3a78fff. The model's figures come from the same run, with the model's block fits and distortion of that commit; the model's agreement with the transistors is from the earlier CI run of commit 3a78fff, because the agreement bench did not run in the later one (design notes, CI run). Rows that miss stand in `signoff/pending` with their reasons.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -52,15 +52,16 @@ Sources: "extracted" is the whole modulator on transistors with integrator 1 ext
 | int2 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 91.7, 70.8, 73.6 | 95.1, 72.2, 75.0 | 95.1, 72.2, 72.6 | 90.1, 68.3, 70.7 | schematic |
 | Input noise, 0 to 500 kHz at 85 C (uVrms) | at most 60 | 67.1 | 65.2 | 65.2 | 70.6 | schematic estimate from .noise, misses |
 | Comparator resolve time, 1 mV (ns) | at most 5 | 0.788 | 1.352 | 1.616 | 0.502 | schematic |
-| SNDR at -6 dBFS, 0 to 500 kHz (dB) | at least 60 | 54.99 | 55.14 | 54.99 | 54.60 | model, misses |
-| SFDR at -6 dBFS (dB) | at least 70 | 75.29 | 76.01 | 74.43 | 75.24 | model |
-| Peak SNDR (dB) | stretch, 66 | 56.51 | 56.57 | 56.97 | 56.50 | model |
-| Dynamic range (dB) | stretch, 68 | 62.60 | 62.52 | 62.70 | 62.78 | model |
+| SNDR at -6 dBFS, 0 to 500 kHz (dB) | at least 60 | 54.70 | 55.15 | 55.39 | 54.75 | model, misses |
+| SFDR at -6 dBFS (dB) | at least 70 | 74.91 | 75.53 | 74.99 | 75.62 | model |
+| HD2 and HD3 at -6 dBFS (dBc) | | -99.6, -90.5 | -85.5, -77.4 | -99.7, -92.0 | -76.6, -84.9 | model |
+| Peak SNDR (dB) | stretch, 66 | 57.41 | 57.31 | 57.28 | 56.83 | model |
+| Dynamic range (dB) | stretch, 68 | 62.70 | 62.95 | 62.71 | 62.67 | model |
 | Model against transistors, ones density at 0.2519 V | within 0.01 | 0 | 0 | 0 | 0 | model and extracted |
-| Decimator words mismatched, unknown outputs, route violations | 0 | 0, 0, 0 | | | | RTL, routed flow |
+| Decimator words mismatched, unknown outputs, route violations, antenna violations, unconstrained endpoints | 0 | 0, 0, 0, 0, 0 | | | | RTL, routed flow |
 | Decimator setup and hold slack, slow and fast, 5 % derate (ns) | at least 0 | 9.629, 0.287 (slow); 9.849, 0.122 (fast) | | | | routed flow |
 
-The SNDR row is beyond this loop alone: the ideal difference equations give 55.20 dB at -6 dBFS and 56.5 dB at best, so the 60 dB row and the stretch rows need the 2-1 cascade. The tone is coherent on bin 251 (30.64 kHz) of 2^18 points under a Hann window.
+The SNDR row is beyond this loop alone: the ideal difference equations give 55.20 dB at -6 dBFS and 56.5 dB at best, so the 60 dB row and the stretch rows need the 2-1 cascade. The tone is coherent on bin 251 (30.64 kHz) of 2^18 points under a Hann window. The SFDR row takes the largest in-band bin other than the tone, which at -6 dBFS is shaped noise near 490 kHz at every corner, not the third harmonic; HD2 and HD3 are listed beside it. The spectrum, SNDR-against-level and SFDR-against-tone figures below were made with the earlier model of commit 3eff9b3, which had no distortion.
 
 ## Curves
 
