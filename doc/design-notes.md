@@ -309,6 +309,10 @@ OTA1 (drain, gate, source, bulk as in the cell):
 
 The branches have 20u/0.3u input transmission gates, a 7u/0.3u top-plate switch, a 102u/0.13u (ng=8) PMOS and a 34u/0.13u (ng=2) NMOS DAC switch and a 34u/0.13u (ng=2) virtual-ground switch, for a 470 Ohm path that keeps the time constant of the 800 Ohm budget with the larger capacitors. Every capacitor unit is cap_cmim 11.9u x 11.9u. int1_cmfb and int1_reset are unchanged. int1 then has 203 MOS fingers (int1_ota 152).
 
+### Failure: settling depends on the initial state
+
+signoff notes that the operating points of int1_loop_gain, int1_settle and noise converge only by ngspice's transient fallback, so a node may float. To see whether int1_settle's figure depends on it, a copy of the deck started its transient from all nodes at 0 V (`tran 0.2n 346n uic`) at tt with int1 extracted. It read 9.297 ns against 9.538 ns from the fallback operating point, so ten cycles of reset do not erase the initial state to within 0.24 ns. The decks still need operating points that converge directly, or a reset long enough that the start does not matter, and this stays pending as bench_operating_points.
+
 ## Integrator 1 layout
 
 `layout/int1.py` draws int1 with the kit's KLayout device cells (library SG13_dev), one PCell at a time. It reads and flattens `cells/int1.spice` when it runs and draws every device at the netlist's w, l and ng, so a size change reaches the layout, and it stops with an error that names any device of its plan missing from the netlist, or any netlist MOS it does not place. `make layout` writes `build/layout/int1.gds`, which is never committed, and `$PYTHON_EXE layout/render.py build/layout/int1.gds doc/int1_layout.png 480` renders the picture.
