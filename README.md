@@ -50,7 +50,7 @@ make typical
 make test
 ```
 
-`make test` runs `signoff/int1.toml` on two cores beside `signoff/elkwave.toml`, and took 68 minutes on 8 cores in the run above. Both install the Debian packages they need (tcl, tcllib, gnuplot-nox) when they are missing. The project needs these tools on the machine: `signoff` (the sign-off command, which also runs KLayout's DRC, Magic and netgen), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE` for the layout script, Icarus Verilog 13 for the model and the decimator's benches, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` for the decimator's flow, GNU make and tclsh. `make test` also runs the SNDR measurement's and the plot script's tests and prints their counts. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make density-sweep` the loop at nine DC inputs at tt, both outside CI. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, with its reason.
+`make test` runs `signoff/int1.toml` on two cores beside `signoff/elkwave.toml`, and took 68 minutes on 8 cores for commit 3a78fff and 71 minutes for commit b29eb16, whose run ended in SIGNOFF FAIL on the agreement bench and the bias fault (design notes, CI run). Both install the Debian packages they need (tcl, tcllib, gnuplot-nox) when they are missing. The project needs these tools on the machine: `signoff` (the sign-off command, which also runs KLayout's DRC, Magic and netgen), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE` for the layout script, Icarus Verilog 13 for the model and the decimator's benches, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` for the decimator's flow, GNU make and tclsh. `make test` also runs the SNDR measurement's and the plot script's tests and prints their counts. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make density-sweep` the loop at nine DC inputs at tt, both outside CI. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, with its reason.
 
 ## Ports
 
