@@ -751,7 +751,7 @@ The first grid was a pulse source with zero width, `pulse(0 1 328.5n 10p 10p 0 2
 
 A second clean-clone run on commit eee15b4, after only documents, comments, the pending list and the standalone datasheet script had changed, exited 0 in 66 minutes (3,939 s) with the same verdicts and the same figures.
 
-A clean-clone run of commit b29eb16 (the model's new fits and rows, the decimator's resets and flow rows, the loop's block currents) ran under the same conditions. The loop, start-up, settling, loop-gain, noise, model and decimator figures came out as listed in the datasheet, and every figure of the transistor runs was the same as in the run of commit 3a78fff. The agreement bench stopped at once at every corner, because the loop deck had gained a second save line for the strap currents and the bench, which extends the deck's one save line, refuses any other count, so the agreement rows had no figure and the configuration could not pass. The next commit keeps the saves on one line, and the agreement bench was then run at each corner with `signoff sim` (below). From the run folders' times each loop run took about 29 minutes of wall time (16 to 18 in the earlier run), each start-up run 15 and each model run 10.5, so the machine ran about 1.7 times slower than in the earlier run, as a single loop run at tt outside CI did the same day (1,232 s of CPU against 949 s). The run took 71 minutes of wall time (4,244 s): 60 minutes for the spec check and 10 for the faults check, and it ended in SIGNOFF FAIL for `signoff/elkwave.toml` (the agreement rows above, and the bias fault below) and SIGNOFF PASS for `signoff/int1.toml`. The planted bias fault now stops the model bench on a fit that is not physical (int1's charge-transfer gain 14.53 at tt), so the sfdr row gets no value rather than going from pass to fail, and signoff does not count the fault as caught; it stands in the pending list.
+A clean-clone run of commit b29eb16 (the model's new fits and rows, the decimator's resets and flow rows, the loop's block currents) ran under the same conditions. The loop, start-up, settling, loop-gain, noise, model and decimator figures came out as listed in the datasheet, and every figure of the transistor runs was the same as in the run of commit 3a78fff. The agreement bench stopped at once at every corner, because the loop deck had gained a second save line for the strap currents and the bench, which extends the deck's one save line, refuses any other count, so the agreement rows had no figure and the configuration could not pass. The next commit keeps the saves on one line, and the agreement bench was then run at each corner with `signoff sim` on that commit: the ones density agreed at every corner (delta 0), the first differing decision came at cycle 14, 30, 14 and 23 (tt, ss_hot, ss_cold, ff_cold), the held x1 differed by at most 1.30, 2.25, 1.10 and 1.98 % of the reference, and the held x2 by 4.51, 10.64, 3.91 and 11.93 %, so agreement_x2_difference misses at ss_hot and ff_cold and stands in the pending list. From the run folders' times each loop run took about 29 minutes of wall time (16 to 18 in the earlier run), each start-up run 15 and each model run 10.5, so the machine ran about 1.7 times slower than in the earlier run, as a single loop run at tt outside CI did the same day (1,232 s of CPU against 949 s). The run took 71 minutes of wall time (4,244 s): 60 minutes for the spec check and 10 for the faults check, and it ended in SIGNOFF FAIL for `signoff/elkwave.toml` (the agreement rows above, and the bias fault below) and SIGNOFF PASS for `signoff/int1.toml`. The planted bias fault now stops the model bench on a fit that is not physical (int1's charge-transfer gain 14.53 at tt), so the sfdr row gets no value rather than going from pass to fail, and signoff does not count the fault as caught; it stands in the pending list.
 
 This machine is faster than the ones that timed earlier runs. A loop run took 15.8 minutes of CPU here against 32.5 minutes in the design review's measurement (R29), and the CI run of record for commit e60c7e6 took 7,174 s. We estimate that tree at about 86 minutes here (its int1 configuration ran after the whole circuit, int1_settle held 10 ps over the whole run, and the model ran its ideal sweep at every corner, in the faults too), so on that machine this run would take roughly 95 minutes: inside its 120-minute limit, but not well inside it. The redrawn int1 with fewer extracted instances is what brings it down further. CI's 30-minute aim stays pending as ci_time.
 
