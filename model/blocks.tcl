@@ -230,6 +230,32 @@ proc blocks::settle_steps {plan} {
     return [list $best1 $best2]
 }
 
+# Phase-line loads, the bench's input and reference through their source resistances, and bias_gen,
+# as both block decks have them.
+proc blocks::bench_sources {inp inn} {
+    set text ""
+    foreach line {p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb rsts rstsb} {
+        append text "cw_$line $line 0 60f\n"
+    }
+    append text "
+* INPUT AND REFERENCE
+[source vinp inps 0 [level_pwl $inp]]
+[source vinn inns 0 [level_pwl $inn]]
+rinp inps inp 500
+rinn inns inn 500
+vrefp refps 0 0.85
+vrefn refns 0 0.35
+rrefp refps refp 50
+rrefn refns refn 50
+
+* BIAS
+iibias vdd ibias 10u
+ribias vdd ibias 1meg
+xbias vdd vss ibias vbn vbnc vbp vbpc vcmi vcmo bias_gen
+"
+    return $text
+}
+
 # BLOCK DECK
 # The cycles before step 0 hold the first step's input and zero decisions.
 proc blocks::block_deck {plan} {
@@ -292,25 +318,8 @@ rrst rsts_bench rst 50
 ry ys yplan 50
 xclk vdd vss clk rst yplan p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb rsts rstsb clock_gen
 "
-    foreach line {p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb rsts rstsb} {
-        append text "cw_$line $line 0 60f\n"
-    }
+    append text [bench_sources $inp $inn]
     append text "
-* INPUT AND REFERENCE
-[source vinp inps 0 [level_pwl $inp]]
-[source vinn inns 0 [level_pwl $inn]]
-rinp inps inp 500
-rinn inns inn 500
-vrefp refps 0 0.85
-vrefn refns 0 0.35
-rrefp refps refp 50
-rrefn refns refn 50
-
-* BIAS
-iibias vdd ibias 10u
-ribias vdd ibias 1meg
-xbias vdd vss ibias vbn vbnc vbp vbpc vcmi vcmo bias_gen
-
 * INTEGRATORS AND COMPARATOR LOAD
 xint1 vdd vss inp inn refp refn x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb rsts rstsb
 + vbn vbnc vbp vbpc vcmi vcmo int1
@@ -1075,25 +1084,8 @@ vclk clks 0 pulse(0 {vdd} {tclk} 0.2n 0.2n {period/2-0.2n} {period})
 rclk clks clk 50
 xclk vdd vss clk 0 0 p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb rsts rstsb clock_gen
 "
-    foreach line {p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb rsts rstsb} {
-        append text "cw_$line $line 0 60f\n"
-    }
+    append text [bench_sources $inp $inn]
     append text "
-* INPUT AND REFERENCE
-[source vinp inps 0 [level_pwl $inp]]
-[source vinn inns 0 [level_pwl $inn]]
-rinp inps inp 500
-rinn inns inn 500
-vrefp refps 0 0.85
-vrefn refns 0 0.35
-rrefp refps refp 50
-rrefn refns refn 50
-
-* BIAS
-iibias vdd ibias 10u
-ribias vdd ibias 1meg
-xbias vdd vss ibias vbn vbnc vbp vbpc vcmi vcmo bias_gen
-
 * BRANCHES
 * y is held low, as the branches see it in the loop when the DAC subtracts
 xbrp vdd vss inp bp tp gp refp refn p1 p1b p1e p2e p2yb p2n vcmi int1_branch
