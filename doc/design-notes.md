@@ -606,7 +606,26 @@ With the tone moved across the band at -6 dBFS (`scripts/datasheet_data.tcl`, th
 
 Run: `make density-sweep` on commit 829e569, about 16 minutes of CPU a point, and the model from a `signoff sim signoff/elkwave.toml model --corner tt` run of the same tree. The two differ by one count at 0.2 V only. Supply power stayed between 0.892 and 0.895 mW over the sweep.
 
-The planted circuit fault `tests/faults/bias_gen_reference_oversized.patch` makes bias_gen's PMOS reference diode eight units wide, so every current mirrored from vbp falls to about an eighth. With the earlier model it gave -4.7 dB of SNDR and 0.5 dB of SFDR at tt, so the sfdr row caught it. It has not been run on the present bench.
+The planted circuit fault `tests/faults/bias_gen_reference_oversized.patch` makes bias_gen's PMOS reference diode eight units wide, so every current mirrored from vbp falls to about an eighth. With the earlier model it gave -4.7 dB of SNDR and 0.5 dB of SFDR at tt, so the sfdr row caught it. With the present fits the bench refuses the starved blocks (int1's charge-transfer gain 14.53 at tt), so the sfdr row gets no value and signoff does not count the fault as caught. It stays in the faults list and in the pending list.
+
+### Attempts: a circuit fault that moves a model figure
+
+The only model row that passes and can fail is sfdr (70 dB). Its worst bin is shaped quantization noise near 500 kHz, not a harmonic: the ideal loop gives 73.33 dB, the blocks 74.91 to 75.62 dB. A fault has to raise a spur about 5 dB over that noise, so HD3 near -70 dBc, while every fit stays physical. We tried slips in the cells that the model bench takes from their schematics, each on a copy of the tree with `signoff sim signoff/elkwave.toml model --corner ss_hot --samples 0`, where HD3 is largest (-77.42 dBc, SFDR 75.53 dB):
+
+| Slip | SFDR (dB) | HD3 (dBc) | Result |
+|---|---|---|---|
+| vcmo divider's lower resistor 50 um instead of 60 um | 75.74 | -77.50 | not caught |
+| vcmo divider's lower resistor 40 um instead of 60 um | 75.52 | -76.54 | not caught |
+| vbnc replica's triode device 6 um long instead of 2 um | | | int1 fit refused (residual 3.59 mV against 3.3) |
+| the same, 4 um | 77.40 | -84.02 | not caught (int1 compression falls) |
+| the same, 3 um | 74.01 | -78.88 | not caught |
+| the same, 1 um | 75.88 | -80.11 | not caught |
+| vbpc replica's triode device 6 um long | | | int2 settling fit refused |
+| the same, 1 um | 75.61 | -77.45 | not caught |
+| p2's early-lead resistor 28 um instead of 7 um (int1's window 12.3 to 7.9 ns) | 75.00 | -77.16 | not caught |
+| the same, 70 um (window 7.0 ns) | | | int2 settling fit refused |
+
+A slip in int1 itself can't serve, because the model bench takes int1 from its extracted layout, and a patched schematic no longer matches it, so the extracted nets lose their names and the block deck can't read int1's virtual ground. The top-plate switch on p1 instead of p1e stopped the bench that way at tt. The loop's SFDR follows its noise shaping, which no single slip that leaves the blocks physical has moved by more than 2 dB, so the fault that must move a model figure is still to come.
 
 ### Failure: int2's fit at ss_cold
 
