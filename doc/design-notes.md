@@ -593,6 +593,10 @@ The `agreement` bench runs the loop deck on transistors (int1 extracted) at 0.25
 
 Run: `signoff sim signoff/elkwave.toml agreement --corner tt --samples 0 --out build/try/agreement_tt`, transistors with int1 extracted (193 ones) against the model with the tt parameters of the run `build/try/model_tt_final`. The faulted columns were computed once, outside the project, by compiling the model with the changed parameter and comparing it with the same run's saved transistor waveform, so they are model faults against the real transistors. Every fault fails at least one of the new rows, and the model with the fitted blocks passes all three. The margins are thin (14 against 12 cycles, 3.82 against 5 %), and ss_hot, ss_cold and ff_cold have not been run with the new rows.
 
+### Failure: held x2 drifts from the transistors' at ss_hot and ff_cold
+
+Run at every corner on commit f892736 (`signoff sim signoff/elkwave.toml agreement --corner C --samples 0 --out build/try/ag_C`), the held x2 differed by 10.64 % of the reference at ss_hot and 11.93 % at ff_cold before the first differing decision, against 5 %. Reading the held states of those runs cycle by cycle showed the cause. At every corner the model's x1 runs ahead of the transistors' by a nearly constant 0.4 to 0.5 mV a cycle (0.8 mV after 5 cycles and 11.2 mV after 23 at ff_cold), which is about 0.3 % of a DAC step, or about 1.4 mV at int1's input, within what the held-step fit resolves (residual 0.8 to 1.5 mV rms). int2 integrates that growing x1 error, so the x2 difference grows with the square of the cycle count: 6.5 mV after 23 cycles at ff_cold, 59 mV after 30 at ss_hot. The corners that miss are the ones whose decision streams stay together longest (30 and 23 cycles against 14). The held-step fit does not yet resolve int1's charge per cycle to 0.1 mV, which the row would need over 30 cycles, and the row stays in the pending list.
+
 The states show why the fitted model departs first at cycle 14: its int1 steps differ from the loop's by about 1 mV a cycle (-0.0812 and 0.2496 V against -0.0821 and 0.2506 V on transistors). The block deck fits an input gain of 1.006 and a DAC gain of 0.995, while the loop's steps give about 1.003 and 0.998, so the block deck's input conditions still differ from the loop's by about 0.3 % of gain. The ideal model, which has neither error, stays with the transistors until cycle 26.
 
 With the tone moved across the band at -6 dBFS (`scripts/datasheet_data.tcl`, the earlier model at tt), SFDR is 74.6 to 75.6 dB from 10 to 100 kHz and from 200 to 400 kHz, 70.7 dB at 124.6 kHz and 67.1 dB at 150 kHz, whose third harmonic (450 kHz) lies in band (R2). The sfdr row takes the 30.6 kHz tone alone. The datasheet lists the whole sweep.
