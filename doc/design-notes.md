@@ -595,7 +595,7 @@ Run: `signoff sim signoff/elkwave.toml agreement --corner tt --samples 0 --out b
 
 ### Failure: held x2 drifts from the transistors' at ss_hot and ff_cold
 
-Run at every corner on commit f892736 (`signoff sim signoff/elkwave.toml agreement --corner C --samples 0 --out build/try/ag_C`), the held x2 differed by 10.64 % of the reference at ss_hot and 11.93 % at ff_cold before the first differing decision, against 5 %. Reading the held states of those runs cycle by cycle showed the cause. At every corner the model's x1 runs ahead of the transistors' by a nearly constant 0.4 to 0.5 mV a cycle (0.8 mV after 5 cycles and 11.2 mV after 23 at ff_cold), which is about 0.3 % of a DAC step, or about 1.4 mV at int1's input, within what the held-step fit resolves (residual 0.8 to 1.5 mV rms). int2 integrates that growing x1 error, so the x2 difference grows with the square of the cycle count: 6.5 mV after 23 cycles at ff_cold, 59 mV after 30 at ss_hot. The corners that miss are the ones whose decision streams stay together longest (30 and 23 cycles against 14). The held-step fit does not yet resolve int1's charge per cycle to 0.1 mV, which the row would need over 30 cycles, and the row stays in the pending list.
+Run at every corner on commit f892736 (`signoff sim signoff/elkwave.toml agreement --corner C --samples 0 --out build/try/ag_C`), the held x2 differed by 10.64 % of the reference at ss_hot and 11.93 % at ff_cold before the first differing decision, against 5 %. Reading the held states of those runs cycle by cycle showed the cause. At every corner the model's x1 runs ahead of the transistors' by a nearly constant 0.4 to 0.5 mV a cycle (2.2 mV after 5 cycles and 11.2 mV after 23 at ff_cold), which is about 0.3 % of a DAC step, or about 1.4 mV at int1's input, within what the held-step fit resolves (residual 0.8 to 1.5 mV rms). int2 integrates that growing x1 error, so the x2 difference grows with the square of the cycle count: 65 mV after 23 cycles at ff_cold, 59 mV after 30 at ss_hot. The corners that miss are the ones whose decision streams stay together longest (30 and 23 cycles against 14). The held-step fit does not yet resolve int1's charge per cycle to 0.1 mV, which the row would need over 30 cycles, and the row stays in the pending list.
 
 The states show why the fitted model departs first at cycle 14: its int1 steps differ from the loop's by about 1 mV a cycle (-0.0812 and 0.2496 V against -0.0821 and 0.2506 V on transistors). The block deck fits an input gain of 1.006 and a DAC gain of 0.995, while the loop's steps give about 1.003 and 0.998, so the block deck's input conditions still differ from the loop's by about 0.3 % of gain. The ideal model, which has neither error, stays with the transistors until cycle 26.
 
