@@ -1,4 +1,4 @@
-int1 settling: 0.33 V differential output steps of both signs in the first phase 2 after ten cycles of reset
+int1 settling: 0.33 V differential output steps of both signs in the first phase 2 after thirty cycles of reset
 
 * SOLVER
 * gear and a tight reltol, with which this deck was validated; under trap the kit's MOS can
@@ -13,7 +13,10 @@ int1 settling: 0.33 V differential output steps of both signs in the first phase
 .param period=31.25n
 .param tp1=1n
 .param tp2=16.2n
-.param cycles=10
+* The CMFB island loses only about 15 % of its error a cycle, so with ten cycles a start from every
+* node at 0 V read 0.24 ns less than a start from the operating point at tt. Thirty bring the two
+* within 0.02 ns.
+.param cycles=30
 .param trel={cycles*period+15.6n}
 .param width=14.8n
 .param lead=0.3n
@@ -110,9 +113,23 @@ cw_vcmo vcmo 0 40f
 xpos vdd vss p1s p1bs p1es p1ebs p2s p2bs p2es p2ebs vss vdd p2s p2bs rstss rstsbs xpp xpn stepper vdiff={vin}
 xneg vdd vss p1s p1bs p1es p1ebs p2s p2bs p2es p2ebs p2s p2bs vss vdd rstss rstsbs xnp xnn stepper vdiff={-vin}
 
+* INITIAL CHARGE
+* At t = 0 both phases are low, so the plates of Cs1, Cs2a, Cs2b and int2's refresh capacitors touch
+* only open switches, and int1's CMFB node only capacitors. They are held at these levels for the
+* operating point and let go at t = 0, and the reset cycles take them to the clocked state. Without
+* them gmin and source stepping fail and the operating point comes from ngspice's transient fallback.
+.ic v(xpos.xdut.bp)=0.6 v(xpos.xdut.bn)=0.6 v(xpos.xdut.tp)=0.4 v(xpos.xdut.tn)=0.4 v(xpos.xdut.cmc)=0.35
+.ic v(xpos.xnext.bap)=0.6 v(xpos.xnext.ban)=0.6 v(xpos.xnext.tap)=0.4 v(xpos.xnext.tan)=0.4
+.ic v(xpos.xnext.bbp)=0.6 v(xpos.xnext.bbn)=0.6 v(xpos.xnext.tbp)=0.4 v(xpos.xnext.tbn)=0.4
+.ic v(xpos.xnext.rtp)=0.6 v(xpos.xnext.rtn)=0.6 v(xpos.xnext.rbp)=0.35 v(xpos.xnext.rbn)=0.35
+.ic v(xneg.xdut.bp)=0.6 v(xneg.xdut.bn)=0.6 v(xneg.xdut.tp)=0.4 v(xneg.xdut.tn)=0.4 v(xneg.xdut.cmc)=0.35
+.ic v(xneg.xnext.bap)=0.6 v(xneg.xnext.ban)=0.6 v(xneg.xnext.tap)=0.4 v(xneg.xnext.tan)=0.4
+.ic v(xneg.xnext.bbp)=0.6 v(xneg.xnext.bbn)=0.6 v(xneg.xnext.tbp)=0.4 v(xneg.xnext.tbn)=0.4
+.ic v(xneg.xnext.rtp)=0.6 v(xneg.xnext.rtn)=0.6 v(xneg.xnext.rbp)=0.35 v(xneg.xnext.rbn)=0.35
+
 * MEASUREMENT GRID
 * Breakpoints every 20 ps from just before the measured phase 2 hold every step there under 10 ps,
-* while the ten reset cycles before it run at the solver's own step. Without them the 0.2 ns bound
+* while the reset cycles before it run at the solver's own step. Without them the 0.2 ns bound
 * reads the settling 0.12 ns early at tt. A 10 ps bound over the whole run gave the same settling
 * times as this grid within 2 ps at tt and ss_hot, in three times the CPU time.
 vgrid grid 0 pulse(0 1 {cycles*period+tp2-0.2n} 20p 20p 20p 80p)
@@ -120,14 +137,17 @@ rgrid grid 0 1meg
 
 .control
 set num_threads=1
-save vdd xpp xpn xnp xnn p2s p2es
-tran 0.2n 346n
+save vdd xpp xpn xnp xnn p2s p2es rstss
+* the first phase 2 after reset ends 2.4 ns before the stop time
+tran 0.2n 971n
 
 let half = v(vdd)[0]/2
 
 * PHASE 2 WINDOW
-meas tran t_start when v(p2s)=$&half rise=11
-meas tran t_end when v(p2es)=$&half fall=11
+* the first phase 2 after reset is released
+meas tran t_release when v(rstss)=$&half fall=1
+meas tran t_start when v(p2s)=$&half rise=1 from=$&t_release
+meas tran t_end when v(p2es)=$&half fall=1 from=$&t_start
 let t_final = t_end - 0.1n
 
 * POSITIVE STEP
