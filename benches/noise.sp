@@ -92,11 +92,13 @@ bcm1 h1 0 v = v(vbn) + (v(x1p) + v(x1n))/2 - v(vcmo)
 rcm1 h1 cmc 1g noisy=0
 
 * INT2 INTEGRATING, PHASE 2
-* int2's sampling switches hang on int1's outputs here, as in the loop. The comparator is in reset.
+* int2's sampling switches hang on int1's outputs here, as in the loop. The comparator is precharged
+* and held in reset, because with rsts low its R-S latch has two stable states at DC and the operating
+* point then converges only by ngspice's transient fallback.
 xn5 vdd 0 x1p x1n refp refn y5p y5n v5gp v5gn cmf5 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd 0 vdd vbn vcmi vcmo int2_network
 vn5 v5gp v5gpo dc 0 ac 1
 xo5 vdd 0 v5gpo v5gn y5p y5n cmf5 cmf5 vbn vbnc vbp vbpc int2_ota
-xcmp5 vdd 0 y5p y5n 0 vdd 0 c5y c5yb c5d comparator
+xcmp5 vdd 0 y5p y5n 0 vdd vdd c5y c5yb c5d comparator
 cw_y5p y5p 0 15f
 cw_y5n y5n 0 15f
 bq5p q5p 0 v = v(vcmi) - (v(y5p) - v(y5n))/2
