@@ -124,25 +124,28 @@ xici vdd vss vss vdd vss vdd vss vdd vdd vss vss vdd sense_int int_int probe ic=
 * WHOLE CELL, CLOCKED
 * Phases with 0.8 ns gaps and 0.3 ns early leads from 50 Ohm sources, y toggling each cycle after
 * five cycles of reset, so x1 steps up and down by the DAC step and stays bounded.
+* The DC levels of the phase sources hold both phases and reset on in the operating points that
+* the probes need, so every plate and the CMFB node of this copy is driven there. With the phases at
+* their t = 0 levels those nodes touch only open switches and gmin and source stepping fail.
 xcbias vdd vss cvbn cvbnc cvbp cvbpc cvcmi cvcmo crefp crefn bench_bias
 vcin cins 0 0.6
 rcinp cins cinp 500
 rcinn cins cinn 500
 
-vp1 p1s 0 pulse(0 {vdd} {tp1} 0.2n 0.2n {width-0.2n} {period})
-vp1b p1bs 0 pulse({vdd} 0 {tp1} 0.2n 0.2n {width-0.2n} {period})
-vp1e p1es 0 pulse(0 {vdd} {tp1} 0.2n 0.2n {width-0.2n-lead} {period})
-vp1eb p1ebs 0 pulse({vdd} 0 {tp1} 0.2n 0.2n {width-0.2n-lead} {period})
-vp2 p2s 0 pulse(0 {vdd} {tp2} 0.2n 0.2n {width-0.2n} {period})
-vp2b p2bs 0 pulse({vdd} 0 {tp2} 0.2n 0.2n {width-0.2n} {period})
-vp2e p2es 0 pulse(0 {vdd} {tp2} 0.2n 0.2n {width-0.2n-lead} {period})
-vp2eb p2ebs 0 pulse({vdd} 0 {tp2} 0.2n 0.2n {width-0.2n-lead} {period})
-vp2y p2ys 0 pulse(0 {vdd} {tp2} 0.2n 0.2n {width-0.2n} {2*period})
-vp2yb p2ybs 0 pulse({vdd} 0 {tp2} 0.2n 0.2n {width-0.2n} {2*period})
-vp2n p2ns 0 pulse(0 {vdd} {tp2+period} 0.2n 0.2n {width-0.2n} {2*period})
-vp2nb p2nbs 0 pulse({vdd} 0 {tp2+period} 0.2n 0.2n {width-0.2n} {2*period})
-vrst rstss 0 pwl(0 {vdd} {trel} {vdd} {trel+0.2n} 0)
-vrstb rstsbs 0 pwl(0 0 {trel} 0 {trel+0.2n} {vdd})
+vp1 p1s 0 dc {vdd} pulse(0 {vdd} {tp1} 0.2n 0.2n {width-0.2n} {period})
+vp1b p1bs 0 dc 0 pulse({vdd} 0 {tp1} 0.2n 0.2n {width-0.2n} {period})
+vp1e p1es 0 dc {vdd} pulse(0 {vdd} {tp1} 0.2n 0.2n {width-0.2n-lead} {period})
+vp1eb p1ebs 0 dc 0 pulse({vdd} 0 {tp1} 0.2n 0.2n {width-0.2n-lead} {period})
+vp2 p2s 0 dc {vdd} pulse(0 {vdd} {tp2} 0.2n 0.2n {width-0.2n} {period})
+vp2b p2bs 0 dc 0 pulse({vdd} 0 {tp2} 0.2n 0.2n {width-0.2n} {period})
+vp2e p2es 0 dc {vdd} pulse(0 {vdd} {tp2} 0.2n 0.2n {width-0.2n-lead} {period})
+vp2eb p2ebs 0 dc 0 pulse({vdd} 0 {tp2} 0.2n 0.2n {width-0.2n-lead} {period})
+vp2y p2ys 0 dc {vdd} pulse(0 {vdd} {tp2} 0.2n 0.2n {width-0.2n} {2*period})
+vp2yb p2ybs 0 dc 0 pulse({vdd} 0 {tp2} 0.2n 0.2n {width-0.2n} {2*period})
+vp2n p2ns 0 dc 0 pulse(0 {vdd} {tp2+period} 0.2n 0.2n {width-0.2n} {2*period})
+vp2nb p2nbs 0 dc {vdd} pulse({vdd} 0 {tp2+period} 0.2n 0.2n {width-0.2n} {2*period})
+vrst rstss 0 dc {vdd} pwl(0 {vdd} {trel} {vdd} {trel+0.2n} 0)
+vrstb rstsbs 0 dc 0 pwl(0 0 {trel} 0 {trel+0.2n} {vdd})
 rp1 p1s cp1 50
 rp1b p1bs cp1b 50
 rp1e p1es cp1e 50
@@ -184,6 +187,15 @@ cw_cp2nb cp2nb vss 60f
 cw_crsts crsts vss 60f
 cw_crstsb crstsb vss 60f
 
+* INITIAL CHARGE
+* The transient starts with both phases low, so the plates of Cs1, Cs2a, Cs2b and int2's refresh
+* capacitors touch only open switches and the CMFB node only capacitors. They are held at these
+* levels for its operating point and let go at t = 0.
+.ic v(xccell.bp)=0.6 v(xccell.bn)=0.6 v(xccell.tp)=0.4 v(xccell.tn)=0.4 v(xccell.cmc)=0.35
+.ic v(xcnext.bap)=0.6 v(xcnext.ban)=0.6 v(xcnext.tap)=0.4 v(xcnext.tan)=0.4
+.ic v(xcnext.bbp)=0.6 v(xcnext.bbn)=0.6 v(xcnext.tbp)=0.4 v(xcnext.tbn)=0.4
+.ic v(xcnext.rtp)=0.6 v(xcnext.rtn)=0.6 v(xcnext.rbp)=0.35 v(xcnext.rbn)=0.35
+
 .control
 set num_threads=1
 
@@ -192,17 +204,20 @@ set num_threads=1
 * first clock edge, and the common-mode voltages across the sense capacitors and
 * across CI1, just before each early phase opens, averaged over the last two cycles (y high and
 * y low)
+* The run is 64 cycles long, because the common modes of the CMFB island and of the virtual grounds
+* lose only about 12 % of their error a cycle. With 32 cycles, a start from the operating point and
+* one from every node at 0 V still gave clocked output common modes 4 mV apart at tt.
 save cx1p cx1n cvcmo cvcmi cp1e cp2e vdd xccell.cmc xccell.gp xccell.gn
-tran 0.1n 500n
+tran 0.1n 2000n
 let half = v(vdd)[0]/2
 let cm1 = (v(cx1p) + v(cx1n))/2 - v(cvcmo)
 let vsense = (v(cx1p) + v(cx1n))/2 - v(xccell.cmc)
 let vint = (v(cx1p) + v(cx1n))/2 - (v(xccell.gp) + v(xccell.gn))/2
 let incm = (v(xccell.gp) + v(xccell.gn))/2
-meas tran t_int1 when v(cp2e)=$&half fall=14
-meas tran t_int2 when v(cp2e)=$&half fall=15
-meas tran t_hold1 when v(cp1e)=$&half fall=14
-meas tran t_hold2 when v(cp1e)=$&half fall=15
+meas tran t_int1 when v(cp2e)=$&half fall=62
+meas tran t_int2 when v(cp2e)=$&half fall=63
+meas tran t_hold1 when v(cp1e)=$&half fall=62
+meas tran t_hold2 when v(cp1e)=$&half fall=63
 let t_int1_read = t_int1 - 0.1n
 let t_int2_read = t_int2 - 0.1n
 let t_hold1_read = t_hold1 - 0.1n
