@@ -4,8 +4,11 @@ Integrator 1 loop gain in its integrating and hold phases, differential and comm
 * gear and a tight reltol, with which the short decks were validated; under trap the kit's MOS can
 * stop with 'timestep too small'
 .option method=gear reltol=1e-4
-* int2's floating sampling nodes need a DC path in the hold-phase load
-.option rshunt=1e12
+* int2's floating sampling nodes need a DC path in the probes' loads. With 1 TOhm the operating
+* points at ss_cold failed under reltol=1e-4 with all eight probes in the deck (each half alone
+* converged), and 1 GOhm lets them converge directly. Through the 1 MOhm closures it moves the
+* probes' inputs by under 0.5 mV.
+.option rshunt=1e9
 * more DC iterations, because gmin and source stepping alone failed at ss_cold
 .option itl1=500
 
