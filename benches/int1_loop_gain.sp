@@ -261,9 +261,6 @@ alter vint_hold dc = $&ci_hold
 * OPERATING POINT
 * The transient's figures are read from its own plot, tran1.
 save all
-* At ss_cold gmin and source stepping fail, and the transient fallback's default 10 us left the
-* closures 39 mV off the clocked state, so it runs 40 us in 50 ns steps.
-optran 1 1 1 50n 40u 0
 op
 let out_cm_mv = 1e3*((v(xiv.x1p) + v(xiv.x1n))/2 - v(xiv.vcmo))
 let hold_cm_mv = 1e3*((v(xhv.x1p) + v(xhv.x1n))/2 - v(xhv.vcmo))
