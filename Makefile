@@ -33,9 +33,13 @@ typical: setup layout
 # INT1 LAYOUT
 layout: build/layout/int1.gds
 
-build/layout/int1.gds: layout/int1.py layout/netlist.py cells/int1.spice
+# The supply-drop figures take OTA1's device currents from a schematic run at tt.
+build/layout/ota1_currents.txt: scripts/ota1_currents.tcl cells/int1.spice cells/bias_gen.spice
 	@mkdir -p build/layout
-	$(PYTHON_EXE) layout/int1.py cells/int1.spice $@
+	tclsh scripts/ota1_currents.tcl cells/int1.spice $@
+
+build/layout/int1.gds: layout/int1.py layout/netlist.py cells/int1.spice build/layout/ota1_currents.txt
+	$(PYTHON_EXE) layout/int1.py cells/int1.spice build/layout/ota1_currents.txt $@
 
 # SIGN-OFF OF EVERY CONFIGURATION
 # The whole circuit's configuration takes every core. The others are short and run beside it on

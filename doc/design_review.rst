@@ -151,42 +151,42 @@ This review read the drawn integrator, the model, the measurement and the decima
      - OTA1 gives 54.4 dB at tt and 51.2 dB at ss_hot in the bench. At ss_hot the NMOS half sets it: the folding node sees 68.5 uS and the NMOS cascode has gm/gds of 17.9, so that side gives 0.28 MOhm against 6.3 MOhm on the PMOS side.
      - blocks int1_dc_gain
      - Gain-boosted NMOS cascodes, checked for settling and start-up.
-     - Pending: a resized int1 with a PMOS-input booster on each NMOS cascode gave 70.90 to 77.26 dB on the schematic at every corner, but the booster winds up while the pair slews, so settling rose to 14.24 ns at ss_hot and start-up to 3.87 us at ss_cold, and that cell is not in ``cells/int1.spice``. The attempts and the headroom and gm/gds table are in ``doc/design-notes.md`` (Integrator 1). int1_dc_gain stays pending.
+     - Pending: a resized int1 with a PMOS-input booster on each NMOS cascode gave 70.90 to 77.26 dB on the schematic at every corner, but the booster winds up while the pair slews, so settling rose to 14.24 ns at ss_hot and start-up to 3.87 us at ss_cold. A second cut with sinks at the tail current and clamped booster outputs gave 57.60 to 66.98 dB and 10.41 ns at ss_hot on the schematic, but 13.77 ns extracted and 76.1 uV of noise at tt. Neither is in ``cells/int1.spice``. The attempts and the headroom and gm/gds table are in ``doc/design-notes.md`` (Integrator 1). int1_dc_gain stays pending.
    * - R23
      - Input noise is 65.2 to 70.6 uV at 85 C against 60, and phase 2 follows the capacitors, not OTA1's devices.
      - blocks input_noise
      - Scale int1 as a whole, with a new layout.
-     - Pending: int1 scaled by 1.7 (11.9 um units, wider switches and OTA1) gave 46.6 to 52.7 uV at 85 C on the schematic, in the same resized cell as R22, which misses settling. input_noise stays pending.
+     - Pending: int1 scaled by 1.7 (11.9 um units, wider switches and OTA1) gave 46.6 to 52.7 uV at 85 C on the schematic, in the same resized cell as R22, which misses settling, and the clamped cut of R22 gave 53.4 to 76.1 uV. With the noise deck's comparator now held in reset the present cell reads 65.2 to 70.1 uV (ff_cold only from the transient fallback). input_noise stays pending.
    * - R24
      - Every supply bar and trunk of the layout is 0.4 um wide with single vias, so the tail's source sits about 24 mV below the vdd pin.
      - risks every int1 row once drawn
      - Wide straps, via arrays, each mirror's sources on one bus with its diode.
-     - Pending with the resized cell: its redraw computed 0.70 mV at worst (``doc/design-notes.md``, Integrator 1), but that drawing is not in the project.
+     - Done: ``layout/int1.py`` draws a 3 um Metal4 strap over each row's source bar with three-via stacks, each mirror on one strap with its diode, and two 12 um TopMetal1 trunks, and prints the drop to every OTA1 source from simulated currents: 0.49 mV at worst (``doc/design-notes.md``, Integrator 1 layout).
    * - R25
      - Only the input pair is matched. Loads, cascodes and sinks are not interleaved, have no dummies, and the odd finger counts of sinks and loads can't interleave.
      - risks the offset and the mismatch rows
      - Even finger counts, ABBA rows with end dummies, diodes centred.
-     - Pending with the resized cell, whose redraw had every OTA row ABBA with dummies; mismatch samples with it extracted were not run.
+     - In part: every OTA row is ABBA about its centre with end dummies, and the script prints each group's centroid. The present cell's odd counts (sinks 33, CMFB pair 3) leave the CMFB pair 2.8 and 3.9 um off centre and the bias diodes beside the centre; even counts come with the resized cell (pending as int1_layout_repairs). The loop's mismatch samples run with the redraw extracted in CI.
    * - R26
      - CI1 is not common-centroid, and the CMFB sense capacitors are 108 um apart.
      - risks matching
      - Point-symmetric placement about the array centre.
-     - Pending with the resized cell, whose redraw centred CI1 and Cs1 and printed every centroid.
+     - Done: CI1 and Cs1 of both sides have their centroids on the array centre, and the sense and refresh pairs are point-symmetric about it (printed by the script).
    * - R27
      - The extracted paired nets are unequal (x1p 138.1 against x1n 155.6 fF, gp to x1n 5.61 against gn to x1p 1.98 fF), because the trunk order is not mirrored.
      - minor
      - Mirrored trunk order with a vss shield between the halves.
-     - Pending with the resized cell, whose redraw gave pairs within 4 % and 1.32 against 1.94 fF.
+     - Done: gp and gn 156.0 and 161.4 fF, x1p and x1n 186.4 and 192.2 fF, gp to x1n 1.20 against gn to x1p 1.78 fF, from ``scripts/paired_nets.tcl`` on the extracted netlist (``doc/design-notes.md``, Integrator 1 layout).
    * - R28
      - No guard ring surrounds the OTA, and gp and gn share a channel with clock tracks one empty track away.
      - minor
      - A ring around the OTA, shields beside the virtual grounds.
-     - Pending with the resized cell, whose redraw had both.
+     - Done: a substrate ring surrounds the OTA, and gp and gn have vss shields.
    * - R29
      - The extracted int1 holds 420 MOS instances against 40 in the schematic, so one loop run took 32.5 minutes of CPU at tt extracted against 7 on the schematic, and CI runs thirteen of them. A clean-clone run of commit e60c7e6 took 139 minutes, past the 120-minute limit, partly because runs started in the configuration's order and the agreement runs came last. KLU took 630 s against 753 s on a 64-cycle slice of the loop.
      - blocks landing
      - Long benches first, fewer and wider fingers where matching allows, every long deck timed.
-     - In part: each long bench's CPU time, the KLU trials and CI's wall time are in ``doc/design-notes.md`` (CI time, CI run), and ``signoff/int1.toml`` runs beside the whole circuit. KLU moved the loop's counts, so only the start-up deck uses it. signoff orders runs by the locked rows, so the agreement runs still start about 30 minutes in. The redrawn int1 is still to come, and CI's time stays pending as ci_time.
+     - In part: each long bench's CPU time, the KLU trials and CI's wall time are in ``doc/design-notes.md`` (CI time, CI run), and ``signoff/int1.toml`` runs beside the whole circuit. KLU moved the loop's counts, so only the start-up deck uses it. signoff orders runs by the locked rows, so the agreement runs still start about 30 minutes in. The redraw of the present cell has 428 instances, one a finger, so it does not cut the loop's time; fewer and wider fingers come with the resized cell, and CI's time stays pending as ci_time.
    * - R30
      - int1_settle's ``tran 10p 346n`` caps every step at 10 ps over the whole run, so it takes about 7 minutes of CPU a corner extracted, in both configurations.
      - costs CI time

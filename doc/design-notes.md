@@ -56,8 +56,9 @@ We draw three conclusions for the switches and the OTAs.
 | int2 integrating (its kT/C and OTA2) | | 11.0 | 10.7 | 10.7 | 11.2 |
 | Total | 60 | 70.1 | 65.2 | 65.2 | 71.4 |
 | Total in the CI run of this tree | 60 | 67.1 | 65.2 | 65.2 | 70.6 |
+| Total with the comparator held in reset | 60 | 70.1 | 65.2 | 65.2 | 76.0 |
 
-Runs: `signoff sim signoff/elkwave.toml noise --corner CORNER --samples 0 --at temp=85`, schematic, with the redesigned OTA1 and OTA2 before the last bias_gen and comparator edits (ss_hot and ss_cold are the same case at 85 C). The last line is the total from the CI run of the final tree. The contributors add in quadrature. The sampling kT/C agrees with 2kT/Cs1/32 (24.9 uV at 85 C). OTA1 alone with its inputs held at AC reads 157 nV/rtHz at 1 kHz and 8.8 nV/rtHz at 16 MHz in this deck at tt. The gate current is 7.3 fA/rtHz at 1 kHz and under 1 uV in band, so it is negligible.
+Runs: `signoff sim signoff/elkwave.toml noise --corner CORNER --samples 0 --at temp=85`, schematic, with the redesigned OTA1 and OTA2 before the last bias_gen and comparator edits (ss_hot and ss_cold are the same case at 85 C). The second last line is the total from the CI run of commit b29eb16, and the last from the present deck, whose comparator is held in reset so that the operating point has one state (see Integrator 1, the failure on the initial state); its ff_cold figure still comes from ngspice's transient fallback, with int1's common mode 241 mV off vcmo, so it is not reliable. The contributors add in quadrature. The sampling kT/C agrees with 2kT/Cs1/32 (24.9 uV at 85 C). OTA1 alone with its inputs held at AC reads 157 nV/rtHz at 1 kHz and 8.8 nV/rtHz at 16 MHz in this deck at tt. The gate current is 7.3 fA/rtHz at 1 kHz and under 1 uV in band, so it is negligible.
 
 The row misses by 9 to 19 %. The phase-2 network is 56 to 62 uV against the 33 uV given to OTA1's thermal noise, while the flicker is now 18 uV. The deck can't split phase 2 between OTA1 and the switches: a series source at the virtual ground keeps its gain far above the OTA's bandwidth, so each attempt at a split gave a share larger than the whole. Not included are the white noise that OTA1's input capacitance carries from the hold phase into phase 2, and any correlation between the two phases' flicker. input_noise stands in the pending list with 65.2 uV.
 
@@ -182,7 +183,7 @@ The gain row and the settling row pull against each other through the folding no
 
 ### Failure: CMFB island and inputs undefined at start-up
 
-In the first cut the CMFB island had no DC path, so the operating point parked it near 0 V, the OTA inputs floated to 0.7 V and the tail was cut off. Tying the island to vbn and the outputs to vcmo in reset failed as well, because the OTA's current imbalance pulled the vcmo divider down to 0.18 V. Reset now ties the inputs to vcmi while the CMFB keeps running, the refresh capacitor is one unit so the island converges within about ten cycles, and the settle bench holds reset for ten cycles.
+In the first cut the CMFB island had no DC path, so the operating point parked it near 0 V, the OTA inputs floated to 0.7 V and the tail was cut off. Tying the island to vbn and the outputs to vcmo in reset failed as well, because the OTA's current imbalance pulled the vcmo divider down to 0.18 V. Reset now ties the inputs to vcmi while the CMFB keeps running, the refresh capacitor is one unit, and the settle bench holds reset for thirty cycles, because the island takes 25 to 30 cycles to converge (see the failure on the initial state below).
 
 ### Failure: cascodes out of saturation at ss_hot
 
@@ -309,40 +310,100 @@ OTA1 (drain, gate, source, bulk as in the cell):
 
 The branches have 20u/0.3u input transmission gates, a 7u/0.3u top-plate switch, a 102u/0.13u (ng=8) PMOS and a 34u/0.13u (ng=2) NMOS DAC switch and a 34u/0.13u (ng=2) virtual-ground switch, for a 470 Ohm path that keeps the time constant of the 800 Ohm budget with the larger capacitors. Every capacitor unit is cap_cmim 11.9u x 11.9u. int1_cmfb and int1_reset are unchanged. int1 then has 203 MOS fingers (int1_ota 152).
 
+### Attempt: clamped boosters with sinks at the tail current
+
+The next cut of the resized cell (not in `cells/int1.spice`) kept the booster and stopped its wind-up in three ways. The sinks and the CMFB pair now carry the tail current (xskp, xskn 288u/3u ng=16), so no cascode cuts off in slewing, and the loads grow to 342u/2u ng=19 to match. The boosters run at about 40 uA (xgtp, xgbp, xgrp 32u ng=4, mirror 8u/1u ng=2). Each booster pulls its cascode gate down through a PMOS with its gate at vss (xclp, xcln, 16u/0.13u ng=4, between the booster's mirror output bqp and bcp), so bcp can't fall far below the level at which that PMOS conducts. The NMOS cascodes are 80u/0.5u ng=4, which raises bcp above the clamp's level.
+
+| Figure (schematic) | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Settling (ns) | at most 12 extracted | 7.55 | 10.41 | 8.56 | 5.21 |
+| DC gain (dB) | at least 55 | 66.98 | 61.97 | 57.60 | 63.98 |
+| Phase margin, integrating / holding (degrees) | 60 / 45 | 63.9 / 56.2 | 65.7 / 53.4 | 73.0 / 71.9 | 65.9 / 66.2 |
+| Input noise at 85 C (uV) | at most 60 | 76.08 | 69.56 | 69.56 | 53.44 |
+| Start-up (us) | at most 2 | 0.467 | 0.623 | 1.998 | 0.498 |
+| OTA1 current (uA) | | 837 | 767 | 669 | 923 |
+| Settling, redrawn and extracted (ns) | at most 12 | 11.81 | 13.77 | 8.96 | 10.02 |
+
+Runs: `signoff sim build/trial/schematic.toml BENCH --corner C --samples 0` for the schematic (noise with `--at temp=85`), and `signoff run signoff/int1.toml -j 2` on the redrawn cell for the extracted settling. It meets the gain but misses the noise at three corners and the extracted settling at ss_hot, and its OTA1 current (837 uA at tt against 356 uA in the present cell's strap) would bring the loop to about 1.47 mW at tt by the supply table, against the 1.5 mW row. The other cuts of this attempt, all on the schematic at ss_hot unless named:
+
+| Cut | Change | Result |
+|---|---|---|
+| ideal clamp | a behavioural clamp holding bcp within 0.1 V of its operating level, sinks below the tail | 13.88 ns, because the side that takes the whole tail still loses its cascode and slews on its load alone until 7.5 ns |
+| sinks 1.05 times the tail | no clamp | 10.56 ns, 11.24 ns at ss_cold, noise 59.69 uV at tt |
+| 160 um cascodes | with the clamp | 10.26 ns, noise 53.85 uV at tt, but 54.3 dB of gain and 2.029 us of start-up at ss_cold |
+| 120 um cascodes | with the clamp | 11.34 ns, noise 55.49 uV at tt |
+| twice the booster current, 80 um cascodes, no clamp | | 14.4 ns, the booster loop rings with a 3 to 4 ns period |
+| a wider clamp (48u) or its bulk at its source | | 12.35 to 12.76 ns, the clamp level falls |
+
+The NMOS cascode's width trades the noise against the settling. At 80 um the noise bench's integrating-phase term rose from about 46 to 71 uV at tt, likely from peaking of the faster booster loop within the noise band, which has not been checked, and at 160 um the clamp starves the booster's mirror at ss_cold (xglp 35 mV into triode). The extracted cell settles about 3.4 ns slower than its schematic at ss_hot, of which the wiring is only 0.8 ns (12.94 ns with no wiring at all); the rest comes from the devices as drawn, one instance a finger with about 16 % more junction area on the folding nodes, and is not yet understood. Because each width that fixes one row breaks another and the current nearly doubles, this cut is not in the cell either. A compensated booster, and the cause of the drawn devices' 2.5 ns, come next.
+
+### Failure: booster loop rang when made fast
+
+Twice the booster current with half-width cascodes made the booster's own loop ring with a period of 3 to 4 ns, bcp swinging between 0 and 0.7 V, and vref bounced by about 40 mV through the gate capacitance of xgrp and xgrn. A 2 pF capacitor on vref did not help. Twice the booster current settled only with the clamp and with sinks at the tail current.
+
+### Failure: a hand-entered current table in the layout script
+
+The supply-drop figures took OTA1's currents from a table in the layout script, which a resize leaves stale. On the resized cell the simulated currents were already higher than the table (tail 354 against 329 uA), and the worst drop rose from 0.70 to 0.75 mV. `make layout` now runs `scripts/ota1_currents.tcl` first, which simulates the schematic at tt with int1 clocked and held in reset for 30 periods (the currents still rose by 2 % from the tenth to the twentieth) and writes each OTA1 device's current for the script.
+
 ### Failure: settling depends on the initial state
 
-signoff notes that the operating points of int1_loop_gain, int1_settle and noise converge only by ngspice's transient fallback, so a node may float. To see whether int1_settle's figure depends on it, a copy of the deck started its transient from all nodes at 0 V (`tran 0.2n 346n uic`) at tt with int1 extracted. It read 9.297 ns against 9.538 ns from the fallback operating point, so ten cycles of reset do not erase the initial state to within 0.24 ns. The decks still need operating points that converge directly, or a reset long enough that the start does not matter, and this stays pending as bench_operating_points.
+signoff noted that the operating points of int1_loop_gain, int1_settle and noise converged only by ngspice's transient fallback, so a node may float. A copy of int1_settle started from all nodes at 0 V (`tran 0.2n 346n uic`) at tt with int1 extracted read 9.297 ns against 9.538 ns from the fallback point, so ten cycles of reset did not erase the start. At t = 0 both phases are low, so the plates of Cs1, Cs2a, Cs2b and int2's refresh capacitors touch only open switches and int1's CMFB node only capacitors. The CMFB island then loses only about 15 % of its common-mode error a cycle, so after ten cycles x1's common mode still differed by 14 mV between the two starts.
+
+- int1_settle holds those plates and cmc at their clocked levels with `.ic` for the operating point, lets them go at t = 0 and runs thirty reset cycles. Its operating point converges directly at every corner, and the starts from the operating point and from 0 V agree within 0.011 ns at tt and 0.4 ps at ss_hot. int1's own refresh plates take no `.ic`, because their names differ between the schematic and the extracted cell.
+- int1_loop_gain gives its clocked copy both phases and reset at DC for its pure operating points, `.ic` on the same plates for its transient, 1 GOhm shunts (1 TOhm with reltol 1e-4 failed at ss_cold with all eight probes together) and 64 cycles, after which the clocked common modes from the two starts agree within 0.3 mV (4 mV after 32).
+- The noise deck's comparator had rsts low, so its R-S latch had two stable DC states, although the deck's comment said it was in reset. It is now held in reset. Its operating point converges directly at tt and by source stepping at ss_hot and ss_cold, but still only by the fallback at ff_cold, where int1's common mode sits 241 mV off vcmo.
+
+The earlier settling and noise figures came from states that the decks never reached properly. At tt the settling went from 9.538 to 9.190 ns and the input noise from 67.15 to 70.10 uV (int1's common mode in the noise deck moved from -171 to -35 mV off vcmo), and the previous layout then read 12.007 ns at ss_hot, 7 ps over the row. The DC gain moved by 0.01 dB. Runs: `signoff sim signoff/elkwave.toml BENCH --corner C --samples 0` on the previous layout, before and after.
 
 ## Integrator 1 layout
 
-`layout/int1.py` draws int1 with the kit's KLayout device cells (library SG13_dev), one PCell at a time. It reads and flattens `cells/int1.spice` when it runs and draws every device at the netlist's w, l and ng, so a size change reaches the layout, and it stops with an error that names any device of its plan missing from the netlist, or any netlist MOS it does not place. `make layout` writes `build/layout/int1.gds`, which is never committed, and `$PYTHON_EXE layout/render.py build/layout/int1.gds doc/int1_layout.png 480` renders the picture.
+`layout/int1.py` draws int1 with the kit's KLayout device cells (library SG13_dev), one PCell a finger. It reads and flattens `cells/int1.spice` when it runs and draws every device at the netlist's w, l and ng, so a size change reaches the layout, and it stops with an error that names any device of its plan missing from the netlist, or any netlist MOS it does not place. `make layout` first runs `scripts/ota1_currents.tcl`, which simulates the schematic at tt with int1 clocked and held in reset and writes each OTA1 device's current, then writes `build/layout/int1.gds`, which is never committed. `$PYTHON_EXE layout/render.py build/layout/int1.gds doc/int1_layout.png 480` renders the picture.
 
-- Devices stand in rows in a fixed order, switch rows at the top, then loads, PMOS cascodes, NMOS cascodes, sinks, the input pair and the tail. Devices longer than 32 um are split into segments with a tie between them, so every finger is within 20 um of a tie. LVS merges the segments back.
-- The input pair is interdigitated (ABBA) with a dummy at each end, in its own NWell tied to the tail.
-- The capacitors form a 6 x 6 common-centroid array beside the device rows: CI1 of both sides as a checkerboard, Cs1 about the centre, the CMFB sense capacitors in the column nearest the trunks and the refresh capacitors in the corners, with a ring of 28 dummy units on vss. Alternate rows turn their stubs, so a channel carries either top plates (TopMetal1) or bottom plates (Metal5).
-- Routing goes by computed pin positions: Metal3 stubs to Metal4 tracks in a channel under each row, and Metal3 trunks. The sensitive nets (virtual grounds, outputs, folding nodes, sampling plates, CMFB nodes) get an empty track on each side, keep the p and n sides apart, and have their trunks between the array and the rows.
+- Switch rows stand at the top, then the OTA rows: loads, PMOS cascodes, NMOS cascodes, sinks with the CMFB pair, the input pair in its own NWell tied to the tail, and the tail.
+- Every OTA row is matched. Each pair is split into units that differ by at most one finger and interleaved ABBA from the row centre outwards, mirrored about the centre, where the bias diodes stand, with a one-finger dummy at each end. A device with an odd finger count leaves its odd finger beside the centre.
+- Each row has a 3 um Metal4 strap over a 1.2 um source bar with three-via stacks, each mirror's sources on one strap with its diode, and two 12 um TopMetal1 supply trunks run down the OTA's centre.
+- The capacitors form a 6 x 6 array: CI1 of both sides and Cs1 of both sides each point-symmetric about the array centre, and the CMFB sense and refresh capacitors as point-symmetric pairs in its middle, with a ring of dummy units on vss.
+- The signal trunks are in mirrored order about a vss shield between the two halves, gp and gn have vss shields, and a substrate ring surrounds the OTA. The sensitive nets get an empty track on each side.
 - Every port of int1 is labelled on Metal3 in the top cell.
 
-The layout is 318.2 x 177.6 um (56,527 um2). DRC in the kit's KLayout deck finds 0 errors (density and antenna rules are not run), and LVS matches. `signoff run signoff/int1.toml` ended in SIGNOFF PASS (6 checks passed, lef, rebuilt and goals not applicable), with the planted layout fault caught by LVS.
+The script prints each matched group's centroid and the worst supply drop to every OTA1 source from the drawn straps (88 mOhm/sq for Metal4, 18 mOhm/sq for TopMetal1, 9 Ohm a via) with the simulated currents.
+
+| Group | Centroid from its row or array centre (um) |
+|---|---|
+| Loads xldp, xldn | +0.22, +0.37 |
+| PMOS and NMOS cascodes, input pair, tail | 0.00 |
+| Sinks xskp, xskn | -0.00, +0.13 |
+| CMFB pair xscp, xscn (3 fingers each) | +2.79, +3.95 |
+| Bias diodes xbpd, xbnd | -4.10, -7.96 |
+| CI1 and Cs1 of both sides | (0.00, 0.00) |
+| CMFB sense, refresh (pairs) | (-6.0, +16.15) and (+6.0, -16.15), (+6.0, +16.15) and (-6.0, -16.15) |
+
+The CMFB pair's three fingers a side can't be split evenly, so its centroids sit 2.8 and 3.9 um off centre, and the bias diodes stand beside the centre of rows whose pairs fill it. The worst supply drop is 0.49 mV (sinks, 151 uA each), 0.23 mV to the tail (212 uA) and 0.18 mV to the loads.
+
+The layout is 479.3 x 228.6 um (109,559 um2), 428 MOS instances (one a finger, 420 in the previous layout). DRC in the kit's KLayout deck finds 0 errors (density and antenna rules are not run), LVS matches, and the planted layout fault is caught by LVS: `signoff run signoff/int1.toml -j 3` ended in SIGNOFF PASS on this drawing with the earlier settling deck.
 
 | Settling, extracted (ns) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Worse of both polarities | at most 12 | 9.54 | 11.89 | 10.97 | 8.67 |
+| Previous layout, earlier deck (CI run of commit b29eb16) | at most 12 | 9.54 | 11.89 | 10.97 | 8.67 |
+| Previous layout, present deck | at most 12 | 9.19 | 12.01 | 10.76 | 8.67 |
+| Redraw, earlier deck | at most 12 | 9.67 | 11.55 | 11.46 | 8.58 |
+| Redraw, present deck | at most 12 | 9.55 | 11.87 | 11.12 | 8.53 |
 
-Run: `signoff run signoff/int1.toml -j 2`, extracted (Magic, capacitance only). The schematic gives 7.59 ns at tt, so the layout costs about 2 ns, and ss_hot keeps only 0.11 ns of margin.
+Runs: `signoff run signoff/int1.toml -j 3` (earlier deck) and `signoff sim signoff/elkwave.toml int1_settle --corner C --samples 0` (present deck, whose operating point converges directly, see Integrator 1), extracted with Magic, capacitance only. The previous layout misses by 7 ps at ss_hot with the present deck, and the redraw keeps 0.13 ns of margin there.
 
-| Wiring capacitance (fF) | First layout | Final |
+| Wiring capacitance (fF) | Previous layout | Redraw |
 |---|---|---|
-| gp, gn | 150.5, 147.3 | 126.4, 133.2 |
-| x1p, x1n | 195.6, 190.1 | 138.1, 155.6 |
-| Folding nodes fp, fn | 140.6, 135.9 | 81.9, 87.6 |
-| Load nodes sp, sn | 61.8, 64.5 | 39.4, 46.8 |
-| Tail | 132.5 | 102.4 |
-| x1p to x1n | 14.1 | 12.4 |
-| gp to gn | 13.8 | 11.3 |
-| All wiring | 2406 | 2029 |
+| gp, gn | 126.4, 133.2 | 156.0, 161.4 |
+| x1p, x1n | 138.1, 155.6 | 186.4, 192.2 |
+| Folding nodes fp, fn | 81.9, 87.6 | 149.6, 148.7 |
+| Load nodes sp, sn | 39.4, 46.8 | 84.1, 79.1 |
+| Tail, cmc | 102.4, 58.7 | 148.2, 94.8 |
+| gp to x1n, gn to x1p | 5.61, 1.98 | 1.20, 1.78 |
+| gp to gn | 11.3 | 10.9 |
+| x1p to x1n | 12.4 | 28.2 |
+| All wiring | 2029 | 2842 |
 
-From `signoff extract signoff/int1.toml int1`, first and final layouts of the present cell.
+Both columns are from `tclsh scripts/paired_nets.tcl` on the netlists that signoff extracted, in the CI run of commit b29eb16 and in the run above. The cross terms between a virtual ground and the other side's output, which feed the input straight from the output, fell to a third on the p side, and the two sides now match within 6 fF. The straps and the wider rows add wiring on every node, and the outputs couple more to each other (28.2 against 12.4 fF, a differential load beside CI1), which the settling at ss_hot absorbs.
 
 ### Failure: settling slowed by the layout's own coupling
 
