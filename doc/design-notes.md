@@ -335,7 +335,7 @@ Runs: `signoff sim build/trial/schematic.toml BENCH --corner C --samples 0` for 
 | twice the booster current, 80 um cascodes, no clamp | | 14.4 ns, the booster loop rings with a 3 to 4 ns period |
 | a wider clamp (48u) or its bulk at its source | | 12.35 to 12.76 ns, the clamp level falls |
 
-The NMOS cascode's width trades the noise against the settling. At 80 um the noise bench's integrating-phase term rose from about 46 to 71 uV at tt, likely from peaking of the faster booster loop within the noise band, which has not been checked, and at 160 um the clamp starves the booster's mirror at ss_cold (xglp 35 mV into triode). The extracted cell settles about 3.4 ns slower than its schematic at ss_hot, of which the wiring is only 0.8 ns (12.94 ns with no wiring at all); the rest comes from the devices as drawn, one instance a finger with about 16 % more junction area on the folding nodes, and is not yet understood. Because each width that fixes one row breaks another and the current nearly doubles, this cut is not in the cell either. A compensated booster, and the cause of the drawn devices' 2.5 ns, come next.
+The NMOS cascode's width trades the noise against the settling. At 80 um the noise bench's integrating-phase term rose from about 46 to 71 uV at tt, likely from peaking of the faster booster loop within the noise band, which has not been checked, and at 160 um the clamp starves the booster's mirror at ss_cold (xglp 35 mV into triode). The extracted cell settles about 3.4 ns slower than its schematic at ss_hot, of which the wiring is only 0.8 ns (12.94 ns with no wiring at all); the rest comes from the devices as drawn, one instance a finger. On copies of the schematic at ss_hot with the same junction areas, every multi-finger OTA1 device split into one-finger instances gave 13.12 ns, the sinks alone split 12.41 ns, the sinks as two-finger instances 11.75 ns and as four- or eight-finger instances 10.40 ns, with DC currents within 0.5 %, so the kit's model gives a one-finger instance other dynamics than one finger of a multi-finger device. A cell meant for this layout must be sized with its sinks, tail and input pair simulated one instance a finger. Because each width that fixes one row breaks another and the current nearly doubles, this cut is not in the cell either. A compensated booster, and the cause of the drawn devices' 2.5 ns, come next.
 
 ### Failure: booster loop rang when made fast
 
@@ -769,21 +769,21 @@ OpenSTA's worst_slack_cmd returns seconds, so the first flow printed 0.000; the 
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|---|
-| int1 settling (ns) | at most 12 | 7.69 | 7.93 | 8.83 | 6.72 |
-| int1 DC gain (dB) | at least 55 | 56.41 | 51.91 | 51.50 | 56.70 |
-| int1 phase margin, integrating (degrees) | at least 60 | 69.3 | 65.8 | 66.7 | 68.5 |
-| int1 phase margin, holding (degrees) | at least 45 | 78.0 | 74.6 | 76.5 | 76.1 |
-| int1 CM phase margin (degrees) | at least 45 | 94.7 | 92.9 | 92.6 | 94.9 |
+| int1 settling, extracted (ns) | at most 12 | 9.42 | 9.51 | 10.52 | 8.38 |
+| int1 DC gain (dB) | at least 55 | 56.56 | 52.38 | 52.04 | 56.92 |
+| int1 phase margin, integrating (degrees) | at least 60 | 69.2 | 66.0 | 67.1 | 68.4 |
+| int1 phase margin, holding (degrees) | at least 45 | 78.1 | 74.2 | 75.9 | 76.3 |
+| int1 CM phase margin (degrees) | at least 45 | 94.2 | 97.2 | 97.7 | 93.7 |
 | int2 phase margin, integrating (degrees) | at least 60 | 92.7 | 91.3 | 94.1 | 90.9 |
 | int2 phase margin, holding (degrees) | at least 45 | 71.6 | 70.1 | 70.5 | 70.2 |
 | int2 CM phase margin (degrees) | at least 45 | 72.0 | 76.3 | 76.2 | 69.9 |
 | Comparator resolve time (ns) | at most 5 | 0.774 | 0.785 | 1.352 | 0.502 |
 | Gap between phases (ns) | 0.5 to 1.5 | 0.799 | 0.785 | 1.179 | 0.603 |
-| Early lead, least (ns) | 0.2 to 0.5 | 0.323 | 0.263 | 0.345 | 0.278 |
-| Start-up after the supply ramp (us) | at most 2 | 0.310 | 0.279 | 0.217 | 0.404 |
-| Input noise at 85 C (uV) | at most 60 | 65.5 | 74.8 | 74.6 | 66.0 |
+| Early lead, least and most (ns) | 0.2 to 0.5 | 0.323, 0.323 | 0.263, 0.264 | 0.345, 0.347 | 0.278, 0.278 |
+| Start-up after the supply ramp, extracted int1 (us) | at most 2 | 0.185 | 0.467 | 0.185 | 0.373 |
+| Input noise at 85 C (uV) | at most 60 | 65.4 | 74.8 | 74.6 | 62.9 |
 
-Runs: `signoff sim sweeps/crossings.toml BENCH --corner CORNER --samples 0` for each bench and corner, schematic, on the tree with the redesigned OTA1 and OTA2 and before int1 took its layout key. Every block works at every crossing. The misses are the two rows that already stand in the pending list: OTA1's DC gain when hot (51.5 and 51.9 dB, as at ss_hot) and the input noise. No new row was needed.
+Runs: `signoff sim sweeps/crossings.toml BENCH --corner ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs --samples 0 -j 4` for each bench, on commit a2c1003 (the redrawn int1, extracted wherever the configuration lists it, and the decks with direct operating points). Every block works at every crossing. The misses are the two rows that already stand in the pending list: OTA1's DC gain when hot (52.0 and 52.4 dB, as at ss_hot) and the input noise. No new row was needed. The earlier crossings, on the schematic before int1 took its layout key, gave the same misses (51.5 and 51.9 dB, and 65.5 to 74.8 uV).
 
 ## CI time
 
