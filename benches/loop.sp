@@ -20,6 +20,9 @@ vss vss 0 0
 * 50 Ohm sources with 0.5 ns edges; reset released mid-cycle, the IP aligns it
 vclk clks 0 pulse(0 {vdd} {tclk} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clks clk 50
+* The clock pin's wire. With the redrawn int1 and no capacitance on clk, ff_cold stopped on a
+* timestep too small at clk on a falling edge during reset.
+cw_clk clk 0 20f
 vrst rsts_bench 0 pwl(0 {vdd} 150n {vdd} 150.5n 0)
 rrst rsts_bench rst 50
 

@@ -536,6 +536,10 @@ The loop deck reads each block's supply current in its strap of the top cell, av
 
 Runs: the loop bench in the CI run of commit b29eb16, int1 extracted, the other blocks schematic. The blocks and the 10 uA ibias add up to the supply current within 0.1 %. OTA2 and the clock generator stay over their budgets (budget_power in the pending list).
 
+### Failure: timestep too small at clk with the redrawn int1
+
+In the first clean-clone CI run with the redrawn int1 (commit a2c1003), the loop at ff_cold stopped at 177 ns, on the falling clock edge during reset, with "timestep too small" at node clk, so it printed no figure. The other eight loop runs finished. clk had no capacitance of its own, only the 50 Ohm source and clock_gen's input gates. The deck now puts 20 fF of wire on the clock pin, and the loop at ff_cold ran past the failing edge. A copy with gear integration in place of the wire ran past it too, but gear would change the solver of every corner, where the loop sits on ties of x2 (R8).
+
 ### Failure: the loop deck ran out of time
 
 The first deck stepped at 20 ps under `method=gear reltol=1e-4`, which the configuration set for every bench, and signoff stopped it after 30 minutes at tt. The first `.tran` argument caps the step, so 8.6 us took at least 430,000 points, and gear with a tight reltol multiplied the cost of each. The clock edges are breakpoints, so the step bound adds nothing where the circuit switches. The deck now runs with ngspice's defaults (trap, reltol 1e-3) and a 0.5 ns bound, and the solver options live in the short decks that were validated with them. The same change brought the startup deck from over 17 minutes to under 5.
