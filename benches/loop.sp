@@ -9,8 +9,10 @@ elkwave loop: ones density and supply power for a 0.25 V differential DC input, 
 * SOLVER
 * Every node needs a DC path, or the operating point fails at ss_cold (only capacitors and off
 * switches touch the virtual grounds and the CMFB islands). The clock edges are breakpoints, so
-* the 0.5 ns step bound costs nothing at the switching instants.
-.option rshunt=1e12
+* the 0.5 ns step bound costs nothing at the switching instants. With the redrawn int1 and 1 TOhm
+* shunts, ff_cold and a tt mismatch sample stopped on a timestep too small at clk on the first
+* edges after reset; 1 GOhm shunts pass every corner and sample there.
+.option rshunt=1e9
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -20,8 +22,7 @@ vss vss 0 0
 * 50 Ohm sources with 0.5 ns edges; reset released mid-cycle, the IP aligns it
 vclk clks 0 pulse(0 {vdd} {tclk} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clks clk 50
-* The clock pin's wire. With the redrawn int1 and no capacitance on clk, ff_cold stopped on a
-* timestep too small at clk on a falling edge during reset.
+* clock pin wire
 cw_clk clk 0 20f
 vrst rsts_bench 0 pwl(0 {vdd} 150n {vdd} 150.5n 0)
 rrst rsts_bench rst 50

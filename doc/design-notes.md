@@ -538,7 +538,7 @@ Runs: the loop bench in the CI run of commit b29eb16, int1 extracted, the other 
 
 ### Failure: timestep too small at clk with the redrawn int1
 
-In the first clean-clone CI run with the redrawn int1 (commit a2c1003), the loop at ff_cold stopped at 177 ns, on the falling clock edge during reset, with "timestep too small" at node clk, so it printed no figure. The other eight loop runs finished. clk had no capacitance of its own, only the 50 Ohm source and clock_gen's input gates. The deck now puts 20 fF of wire on the clock pin, and the loop at ff_cold ran past the failing edge. A copy with gear integration in place of the wire ran past it too, but gear would change the solver of every corner, where the loop sits on ties of x2 (R8).
+In the first clean-clone CI run with the redrawn int1 (commit a2c1003), the loop at ff_cold stopped at 177 ns, on the falling clock edge after reset, with "timestep too small" at node clk, so it printed no figure. With 20 fF of wire on the clock pin (commit 51b6dd0) ff_cold ran, but the second tt mismatch sample stopped the same way at 161 ns in the next CI run, and gear integration with the wire stopped ff_cold at 161 ns. Copies of the deck run to 260 ns at ff_cold passed with 1 GOhm shunts in place of 1 TOhm, with a smaller gmin or with a 0.1 ns step bound, and failed with trap and no wire or with gear. The deck now keeps trap and the wire and shunts every node with 1 GOhm, and all nine runs (four corners, the nominal tt and its five samples) passed the first 300 ns, where every failure had come. A shunt leaks about 0.4 nA from a virtual ground, about 10^-4 of the charge Cs1 moves in a cycle.
 
 ### Failure: the loop deck ran out of time
 
