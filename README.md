@@ -14,7 +14,7 @@ Elkwave is a second-order, single-bit, switched-capacitor delta-sigma modulator 
 
 ## Results
 
-The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. The transistor figures below are from the run of `make test` on a clean clone of commit b29eb16, which reproduced those of commit 3a78fff, and the model's from the same run (see the design notes, CI run). Integrator 1 is extracted from its layout wherever it appears (loop, start-up, settling, agreement, the model's block runs, and the loop-gain bench's clocked copy); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure. Model and transistors agree on the ones density at 0.2519 V at every corner (193 ones each, CI run of commit 3a78fff with the earlier model), and at tt over a sweep from -0.4 to 0.4 V within one count of 256 (`make density-sweep`, outside CI).
+The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. Integrator 1 is the redrawn layout of commit a2c1003. Its settling below comes from `signoff sim` runs of that drawing and the input noise from the noise deck with its comparator held in reset; the other transistor figures are from the run of `make test` on a clean clone of commit b29eb16 with the previous drawing, which reproduced those of commit 3a78fff, and the model's from the same run (see the design notes, CI run). On the redraw the loop at tt, ss_hot and ss_cold and four tt samples counted 192 ones each, with 0.904 mW at tt (CI run of commit a2c1003, stopped after its loop runs). Integrator 1 is extracted from its layout wherever it appears (loop, start-up, settling, agreement, the model's block runs, and the loop-gain bench's clocked copy); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure. Model and transistors agree on the ones density at 0.2519 V at every corner (193 ones each, CI run of commit 3a78fff with the earlier model), and at tt over a sweep from -0.4 to 0.4 V within one count of 256 (`make density-sweep`, outside CI).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -23,11 +23,11 @@ The whole circuit runs on transistors at every corner, with integrator 1 drawn a
 | Supply power (mW) | at most 1.5 at tt | 0.894 | 0.718 | 0.654 | 1.098 | extracted int1 |
 | Latest dout edge after clk (ns) | at most 10 | 2.329 | 3.432 | 3.648 | 1.508 | extracted int1 |
 | Earliest dout edge after clk (ns) | at least 1 | 2.021 | 3.091 | 3.140 | 1.363 | extracted int1 |
-| int1 settling, both step polarities (ns) | at most 12 | 9.54 | 11.89 | 10.97 | 8.67 | extracted |
+| int1 settling, both step polarities (ns) | at most 12 | 9.55 | 11.87 | 11.12 | 8.53 | extracted, redraw |
 | int1 DC gain (dB) | at least 55 | 54.42 | 51.24 | 55.19 | 57.02 | schematic |
 | int1 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 67.9, 76.1, 96.6 | 69.2, 79.8, 91.9 | 70.3, 79.6, 95.2 | 66.7, 74.3, 97.0 | schematic |
 | int2 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 91.7, 70.8, 73.6 | 95.1, 72.2, 75.0 | 95.1, 72.2, 72.6 | 90.1, 68.3, 70.7 | schematic |
-| Input noise, 0 to 500 kHz at 85 C (uVrms) | at most 60 | 67.1 | 65.2 | 65.2 | 70.6 | schematic estimate |
+| Input noise, 0 to 500 kHz at 85 C (uVrms) | at most 60 | 70.1 | 65.2 | 65.2 | 76.0 | schematic estimate (ff_cold from the transient fallback) |
 | Start-up after the supply ramp (us) | at most 2 | 0.248 | 0.154 | 0.404 | 0.498 | extracted int1 |
 | Comparator resolve time, 1 mV (ns) | at most 5 | 0.788 | 1.352 | 1.616 | 0.502 | schematic |
 | Gap between phases (ns) | 0.5 to 1.5 | 0.803 | 1.236 | 1.256 | 0.556 | schematic |
@@ -37,13 +37,13 @@ The whole circuit runs on transistors at every corner, with integrator 1 drawn a
 | Decimator: mismatched words, unknown outputs, route and antenna violations, unconstrained endpoints | 0 | 0, 0, 0, 0, 0 | | | | RTL and routed flow, single runs |
 | Decimator slack, setup and hold, slow and fast (ns) | at least 0 | 9.629, 0.287 (slow); 9.849, 0.122 (fast) | | | | routed flow, single run |
 
-The int1 loop-gain figures are taken at the clocked operating point of the extracted cell, with the OTA's schematic sub-blocks in the AC copies. Integrator 1's layout is 318.2 x 177.6 um (56,527 um2) and passes DRC and LVS (`signoff/int1.toml`). `doc/datasheet.md` is the datasheet, with the main curves and the area. `doc/design-notes.md` gives the rest of the figures, the crossings and the failures met, and `doc/design_review.rst` the review findings and their tests.
+The int1 loop-gain figures are taken at the clocked operating point of the extracted cell, with the OTA's schematic sub-blocks in the AC copies. Integrator 1's layout is 479.3 x 228.6 um (109,559 um2), with supply straps, matched rows, a point-symmetric capacitor array, mirrored trunks and a guard ring, and passes DRC and LVS (`signoff/int1.toml`). `doc/datasheet.md` is the datasheet, with the main curves and the area. `doc/design-notes.md` gives the rest of the figures, the crossings and the failures met, and `doc/design_review.rst` the review findings and their tests.
 
 ![Integrator 1 layout](doc/int1_layout.png)
 
 ## Quick start
 
-The first command draws integrator 1, then runs the whole modulator on transistors at typical, with integrator 1 extracted, and prints its ones density (`ones_density`) and supply power (`power_mw`), in about 16 minutes on one core. The second runs the tests that CI runs: the sign-off of every configuration in `signoff/` (`elkwave.toml` for the whole circuit, `int1.toml` for integrator 1's layout), then the pending list.
+The first command draws integrator 1, then runs the whole modulator on transistors at typical, with integrator 1 extracted, and prints its ones density (`ones_density`) and supply power (`power_mw`), in about 21 minutes on one core. The second runs the tests that CI runs: the sign-off of every configuration in `signoff/` (`elkwave.toml` for the whole circuit, `int1.toml` for integrator 1's layout), then the pending list.
 
 ```
 make typical

@@ -36,7 +36,7 @@ The first valid word comes 33 clock cycles (1.03 us at 32 MHz) after the first r
 
 ## Performance
 
-Sources: "extracted" is the whole modulator on transistors with integrator 1 extracted from its layout and the other blocks as schematics; "schematic" is a bench of schematic sub-blocks; "model" is the real-number model with each corner's block parameters. The transistor figures come from the CI run of commit b29eb16, which gave the same figures as the CI run of commit 3a78fff. The model's figures come from the same run, with the model's block fits and distortion of that commit; the model's agreement with the transistors is from the earlier CI run of commit 3a78fff, because the agreement bench did not run in the later one (design notes, CI run). Rows that miss stand in `signoff/pending` with their reasons.
+Sources: "extracted" is the whole modulator on transistors with integrator 1 extracted from its layout and the other blocks as schematics; "schematic" is a bench of schematic sub-blocks; "model" is the real-number model with each corner's block parameters. Integrator 1 is now the redrawn layout of commit a2c1003 (design notes, Integrator 1 layout). Its settling comes from `signoff sim` runs of that drawing, and the input noise from the noise deck with its comparator held in reset (commit 2b161ec). The other transistor figures come from the CI run of commit b29eb16 with the previous drawing, which gave the same figures as the CI run of commit 3a78fff. On the redraw, the loop at tt, ss_hot and ss_cold and four of the five tt samples counted 192 ones each, with 0.904, 0.728 and 0.664 mW and the latest dout edge at 2.18, 3.77 and 3.82 ns (CI run of commit a2c1003, stopped after its loop runs, with the loop deck's earlier shunts); ff_cold, start-up, the model and agreement were not rerun on the redraw before this record. The model's figures come from the CI run of commit b29eb16, with the model's block fits and distortion of that commit; the model's agreement with the transistors is from the earlier CI run of commit 3a78fff, because the agreement bench did not run in the later one (design notes, CI run). Rows that miss stand in `signoff/pending` with their reasons.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -46,11 +46,11 @@ Sources: "extracted" is the whole modulator on transistors with integrator 1 ext
 | Start-up after the supply ramp (us) | at most 2 | 0.248 | 0.154 | 0.404 | 0.498 | extracted |
 | Latest dout edge after clk (ns) | at most 10 | 2.329 | 3.432 | 3.648 | 1.508 | extracted |
 | Earliest dout edge after clk (ns) | at least 1 | 2.021 | 3.091 | 3.140 | 1.363 | extracted |
-| int1 settling to 0.1 %, both polarities (ns) | at most 12 | 9.54 | 11.89 | 10.97 | 8.67 | extracted |
+| int1 settling to 0.1 %, both polarities (ns) | at most 12 | 9.55 | 11.87 | 11.12 | 8.53 | extracted, redraw |
 | int1 DC gain (dB) | at least 55 | 54.42 | 51.24 | 55.19 | 57.02 | schematic, misses |
 | int1 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 67.9, 76.1, 96.6 | 69.2, 79.8, 91.9 | 70.3, 79.6, 95.2 | 66.7, 74.3, 97.0 | schematic |
 | int2 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 91.7, 70.8, 73.6 | 95.1, 72.2, 75.0 | 95.1, 72.2, 72.6 | 90.1, 68.3, 70.7 | schematic |
-| Input noise, 0 to 500 kHz at 85 C (uVrms) | at most 60 | 67.1 | 65.2 | 65.2 | 70.6 | schematic estimate from .noise, misses |
+| Input noise, 0 to 500 kHz at 85 C (uVrms) | at most 60 | 70.1 | 65.2 | 65.2 | 76.0 | schematic estimate from .noise, misses; ff_cold from ngspice's transient fallback |
 | Comparator resolve time, 1 mV (ns) | at most 5 | 0.788 | 1.352 | 1.616 | 0.502 | schematic |
 | SNDR at -6 dBFS, 0 to 500 kHz (dB) | at least 60 | 54.70 | 55.15 | 55.39 | 54.75 | model, misses |
 | SFDR at -6 dBFS (dB) | at least 70 | 74.91 | 75.53 | 74.99 | 75.62 | model |
@@ -98,12 +98,12 @@ The plots are made by `scripts/plots.tcl` (`make plots`) from files that `script
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| int1 | 56,527 | drawn (318.2 x 177.6 um) |
-| int2 | 29,228 | estimate |
-| clock_gen | 8,302 | estimate |
-| bias_gen | 3,212 | estimate |
-| comparator | 462 | estimate |
+| int1 | 109,559 | drawn (479.3 x 228.6 um) |
+| int2 | 56,649 | estimate |
+| clock_gen | 16,090 | estimate |
+| bias_gen | 6,225 | estimate |
+| comparator | 895 | estimate |
 | sinc3_decimator | 14,659 | standard cells in the routed flow (48,609 um2 die) |
-| Total | about 112,400 | |
+| Total | about 204,100 | |
 
-The estimates come from `tclsh scripts/area.tcl 56527`, which sums each block's device areas and scales them by int1's ratio of drawn area to device area (8.2). Block-to-block routing is not included.
+The estimates come from `tclsh scripts/area.tcl 109559`, which sums each block's device areas and scales them by int1's ratio of drawn area to device area (15.9, with the redraw's straps, trunks, dummies and ring, so the estimates are pessimistic). Block-to-block routing is not included.

@@ -550,7 +550,7 @@ The first deck counted decisions after `linearize`, which makes a new plot in wh
 
 ### Failure: operating point at ss_cold
 
-With the default tolerances the loop's operating point failed at ss_cold with every node NaN, because the virtual grounds and the CMFB islands touch only capacitors and off switches. The loop and startup decks set `.option rshunt=1e12`, which gives every node a DC path. To show that it moves no figure, the tt deck was also run without it (source stepping converged there).
+With the default tolerances the loop's operating point failed at ss_cold with every node NaN, because the virtual grounds and the CMFB islands touch only capacitors and off switches. The loop and startup decks set `.option rshunt=1e12`, which gives every node a DC path. To show that it moves no figure, the tt deck was also run without it (source stepping converged there). The loop deck now uses 1 GOhm (see the failure on the timestep at clk below).
 
 | Figure at tt | With the shunt | Without |
 |---|---|---|
@@ -843,3 +843,9 @@ A clean-clone run of commit b29eb16 (the model's new fits and rows, the decimato
 
 This machine is faster than the ones that timed earlier runs. A loop run took 15.8 minutes of CPU here against 32.5 minutes in the design review's measurement (R29), and the CI run of record for commit e60c7e6 took 7,174 s. We estimate that tree at about 86 minutes here (its int1 configuration ran after the whole circuit, int1_settle held 10 ps over the whole run, and the model ran its ideal sweep at every corner, in the faults too), so on that machine this run would take roughly 95 minutes: inside its 120-minute limit, but not well inside it. The redrawn int1 with fewer extracted instances is what brings it down further. CI's 30-minute aim stays pending as ci_time.
 
+
+Clean-clone runs with the redrawn int1 and the decks with direct operating points:
+
+- Commit a2c1003, started beside the last crossings runs. `signoff/int1.toml` ended in SIGNOFF PASS (its spec check 1,240 s with the 971 ns settling deck). The loop at tt, ss_hot and ss_cold and the tt samples 1 to 4 counted 192 ones each (0.904, 0.728 and 0.664 mW; samples 0.845 to 0.921 mW), each in 34 to 38 minutes of wall time with twelve simulations on the eight cores, but the loop at ff_cold stopped on a timestep too small at clk (see Whole loop), so the run was stopped after 44 minutes.
+- Commit 51b6dd0, with 20 fF on the clock pin. The loop at ff_cold ran past the failing edge, but tt sample 2 stopped the same way, and the run was stopped after 19 minutes.
+- int1_loop_gain now runs 64 clocked cycles and int1_settle 971 ns, about 13 and 7 minutes of CPU a corner at tt against 8 and 2 before, which adds about 11 minutes of CPU to each configuration's settling and about 20 to the loop-gain runs.
