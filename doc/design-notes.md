@@ -848,4 +848,4 @@ Clean-clone runs with the redrawn int1 and the decks with direct operating point
 
 - Commit a2c1003, started beside the last crossings runs. `signoff/int1.toml` ended in SIGNOFF PASS (its spec check 1,240 s with the 971 ns settling deck). The loop at tt, ss_hot and ss_cold and the tt samples 1 to 4 counted 192 ones each (0.904, 0.728 and 0.664 mW; samples 0.845 to 0.921 mW), each in 34 to 38 minutes of wall time with twelve simulations on the eight cores, but the loop at ff_cold stopped on a timestep too small at clk (see Whole loop), so the run was stopped after 44 minutes.
 - Commit 51b6dd0, with 20 fF on the clock pin. The loop at ff_cold ran past the failing edge, but tt sample 2 stopped the same way, and the run was stopped after 19 minutes.
-- int1_loop_gain now runs 64 clocked cycles and int1_settle 971 ns, about 13 and 7 minutes of CPU a corner at tt against 8 and 2 before, which adds about 11 minutes of CPU to each configuration's settling and about 20 to the loop-gain runs.
+- int1_loop_gain now runs 64 clocked cycles and int1_settle 971 ns, about 13 and 7 minutes of CPU a corner at tt against 8 and 2 before, which adds about 20 minutes of CPU over four corners to the settling runs of each configuration and about 20 to the loop-gain runs.
