@@ -14,15 +14,15 @@ Elkwave is a second-order, single-bit, switched-capacitor delta-sigma modulator 
 
 ## Results
 
-The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. Integrator 1 is the redrawn layout of commit a2c1003. Its settling below comes from `signoff sim` runs of that drawing and the input noise from the noise deck with its comparator held in reset; the other transistor figures are from the run of `make test` on a clean clone of commit b29eb16 with the previous drawing, which reproduced those of commit 3a78fff, and the model's from the same run (see the design notes, CI run). On the redraw the loop at tt, ss_hot and ss_cold and four tt samples counted 192 ones each, with 0.904 mW at tt (CI run of commit a2c1003, stopped after its loop runs). Integrator 1 is extracted from its layout wherever it appears (loop, start-up, settling, agreement, the model's block runs, and the loop-gain bench's clocked copy); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure. Model and transistors agree on the ones density at 0.2519 V at every corner (193 ones each, CI run of commit 3a78fff with the earlier model), and at tt over a sweep from -0.4 to 0.4 V within one count of 256 (`make density-sweep`, outside CI).
+The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. Integrator 1 is the redrawn layout of commit a2c1003. Its settling below comes from `signoff sim` runs of that drawing and the input noise from the noise deck with its comparator held in reset; the other transistor figures are from the run of `make test` on a clean clone of commit b29eb16 with the previous drawing, which reproduced those of commit 3a78fff, and the model's from the same run (see the design notes, CI run). The loop rows marked redraw are from the clean-clone CI run of commit c4c946b (its final loop deck), whose fifth tt sample had not finished when this record was written. Integrator 1 is extracted from its layout wherever it appears (loop, start-up, settling, agreement, the model's block runs, and the loop-gain bench's clocked copy); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure. Model and transistors agree on the ones density at 0.2519 V at every corner (193 ones each, CI run of commit 3a78fff with the earlier model), and at tt over a sweep from -0.4 to 0.4 V within one count of 256 (`make density-sweep`, outside CI).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Ones density, 0.25 V DC, 256 cycles | 0.73 to 0.77 | 0.750 | 0.750 | 0.750 | 0.754 | extracted int1 |
-| Ones density, five mismatch samples | 0.73 to 0.77 | 0.754 once, 0.750 four times | | | | extracted int1 |
-| Supply power (mW) | at most 1.5 at tt | 0.894 | 0.718 | 0.654 | 1.098 | extracted int1 |
-| Latest dout edge after clk (ns) | at most 10 | 2.329 | 3.432 | 3.648 | 1.508 | extracted int1 |
-| Earliest dout edge after clk (ns) | at least 1 | 2.021 | 3.091 | 3.140 | 1.363 | extracted int1 |
+| Ones density, 0.25 V DC, 256 cycles | 0.73 to 0.77 | 0.750 | 0.750 | 0.750 | 0.750 | extracted int1, redraw |
+| Ones density, five mismatch samples | 0.73 to 0.77 | 0.750 in samples 1 to 4 | | | | extracted int1, redraw |
+| Supply power (mW) | at most 1.5 at tt | 0.907 | 0.730 | 0.666 | 1.117 | extracted int1, redraw |
+| Latest dout edge after clk (ns) | at most 10 | 2.343 | 3.501 | 3.664 | 1.592 | extracted int1, redraw |
+| Earliest dout edge after clk (ns) | at least 1 | 2.029 | 3.099 | 3.125 | 1.381 | extracted int1, redraw |
 | int1 settling, both step polarities (ns) | at most 12 | 9.55 | 11.87 | 11.12 | 8.53 | extracted, redraw |
 | int1 DC gain (dB) | at least 55 | 54.42 | 51.24 | 55.19 | 57.02 | schematic |
 | int1 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 67.9, 76.1, 96.6 | 69.2, 79.8, 91.9 | 70.3, 79.6, 95.2 | 66.7, 74.3, 97.0 | schematic |

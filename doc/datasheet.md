@@ -36,16 +36,16 @@ The first valid word comes 33 clock cycles (1.03 us at 32 MHz) after the first r
 
 ## Performance
 
-Sources: "extracted" is the whole modulator on transistors with integrator 1 extracted from its layout and the other blocks as schematics; "schematic" is a bench of schematic sub-blocks; "model" is the real-number model with each corner's block parameters. Integrator 1 is now the redrawn layout of commit a2c1003 (design notes, Integrator 1 layout). Its settling comes from `signoff sim` runs of that drawing, and the input noise from the noise deck with its comparator held in reset (commit 2b161ec). The other transistor figures come from the CI run of commit b29eb16 with the previous drawing, which gave the same figures as the CI run of commit 3a78fff. On the redraw, the loop at tt, ss_hot and ss_cold and four of the five tt samples counted 192 ones each, with 0.904, 0.728 and 0.664 mW and the latest dout edge at 2.18, 3.77 and 3.82 ns (CI run of commit a2c1003, stopped after its loop runs, with the loop deck's earlier shunts); ff_cold, start-up, the model and agreement were not rerun on the redraw before this record. The model's figures come from the CI run of commit b29eb16, with the model's block fits and distortion of that commit; the model's agreement with the transistors is from the earlier CI run of commit 3a78fff, because the agreement bench did not run in the later one (design notes, CI run). Rows that miss stand in `signoff/pending` with their reasons.
+Sources: "extracted" is the whole modulator on transistors with integrator 1 extracted from its layout and the other blocks as schematics; "schematic" is a bench of schematic sub-blocks; "model" is the real-number model with each corner's block parameters. Integrator 1 is now the redrawn layout of commit a2c1003 (design notes, Integrator 1 layout). Its settling comes from `signoff sim` runs of that drawing, and the input noise from the noise deck with its comparator held in reset (commit 2b161ec). The other transistor figures come from the CI run of commit b29eb16 with the previous drawing, which gave the same figures as the CI run of commit 3a78fff. The rows marked redraw come from the clean-clone CI run of commit c4c946b, whose loop deck has the final shunts and clock-pin wire; its fifth tt sample, start-up, model and agreement runs had not finished when this record was written, so those rows still quote the previous drawing. The model's figures come from the CI run of commit b29eb16, with the model's block fits and distortion of that commit; the model's agreement with the transistors is from the earlier CI run of commit 3a78fff, because the agreement bench did not run in the later one (design notes, CI run). Rows that miss stand in `signoff/pending` with their reasons.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Ones density, 0.25 V DC, 256 cycles | 0.73 to 0.77 | 0.750 | 0.750 | 0.750 | 0.754 | extracted |
-| Ones density, five mismatch samples | 0.73 to 0.77 | 0.750 to 0.754 | | | | extracted |
-| Supply power (mW) | at most 1.5 at tt | 0.894 | 0.718 | 0.654 | 1.098 | extracted |
+| Ones density, 0.25 V DC, 256 cycles | 0.73 to 0.77 | 0.750 | 0.750 | 0.750 | 0.750 | extracted, redraw |
+| Ones density, five mismatch samples | 0.73 to 0.77 | 0.750 in samples 1 to 4 | | | | extracted, redraw |
+| Supply power (mW) | at most 1.5 at tt | 0.907 | 0.730 | 0.666 | 1.117 | extracted, redraw |
 | Start-up after the supply ramp (us) | at most 2 | 0.248 | 0.154 | 0.404 | 0.498 | extracted |
-| Latest dout edge after clk (ns) | at most 10 | 2.329 | 3.432 | 3.648 | 1.508 | extracted |
-| Earliest dout edge after clk (ns) | at least 1 | 2.021 | 3.091 | 3.140 | 1.363 | extracted |
+| Latest dout edge after clk (ns) | at most 10 | 2.343 | 3.501 | 3.664 | 1.592 | extracted, redraw |
+| Earliest dout edge after clk (ns) | at least 1 | 2.029 | 3.099 | 3.125 | 1.381 | extracted, redraw |
 | int1 settling to 0.1 %, both polarities (ns) | at most 12 | 9.55 | 11.87 | 11.12 | 8.53 | extracted, redraw |
 | int1 DC gain (dB) | at least 55 | 54.42 | 51.24 | 55.19 | 57.02 | schematic, misses |
 | int1 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 67.9, 76.1, 96.6 | 69.2, 79.8, 91.9 | 70.3, 79.6, 95.2 | 66.7, 74.3, 97.0 | schematic |
