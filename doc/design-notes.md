@@ -527,14 +527,14 @@ The loop deck reads each block's supply current in its strap of the top cell, av
 
 | Block, current (uA) | Budget at tt | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| int1 (OTA1, its local bias and CMFB) | 400 | 355.9 | 319.8 | 285.9 | 394.8 |
-| int2 (OTA2) | 150 | 180.4 | 162.7 | 143.0 | 198.8 |
-| Comparator | 20 | 3.0 | 2.6 | 2.5 | 3.4 |
-| Clock generator and switch drivers | 120 | 142.0 | 122.5 | 121.6 | 163.8 |
-| Bias generator and vcmo divider | 80 | 52.8 | 46.5 | 42.2 | 60.1 |
-| Supply power (mW), row 1.5 at tt | 0.92 | 0.894 | 0.718 | 0.654 | 1.098 |
+| int1 (OTA1, its local bias and CMFB) | 400 | 357.0 | 320.6 | 286.8 | 396.4 |
+| int2 (OTA2) | 150 | 181.6 | 163.7 | 144.2 | 200.4 |
+| Comparator | 20 | 3.1 | 2.7 | 2.5 | 3.5 |
+| Clock generator and switch drivers | 120 | 150.3 | 131.8 | 130.5 | 174.2 |
+| Bias generator and vcmo divider | 80 | 53.0 | 46.7 | 42.4 | 60.3 |
+| Supply power (mW), row 1.5 at tt | 0.92 | 0.907 | 0.730 | 0.666 | 1.117 |
 
-Runs: the loop bench in the CI run of commit b29eb16, int1 extracted, the other blocks schematic. The blocks and the 10 uA ibias add up to the supply current within 0.1 %. OTA2 and the clock generator stay over their budgets (budget_power in the pending list).
+Runs: the loop bench in the CI run of commit c4c946b, the redrawn int1 extracted, the other blocks schematic. The blocks and the 10 uA ibias add up to the supply current within 0.1 %. OTA2 and the clock generator stay over their budgets (budget_power in the pending list). With the previous drawing (CI run of commit b29eb16) the clock generator drew 142.0 uA at tt; the redraw's longer phase lines add about 8 uA there.
 
 ### Failure: timestep too small at clk with the redrawn int1
 
