@@ -534,7 +534,7 @@ The loop deck reads each block's supply current in its strap of the top cell, av
 | Bias generator and vcmo divider | 80 | 53.0 | 46.7 | 42.4 | 60.3 |
 | Supply power (mW), row 1.5 at tt | 0.92 | 0.907 | 0.730 | 0.666 | 1.117 |
 
-Runs: the loop bench in the CI run of commit c4c946b, the redrawn int1 extracted, the other blocks schematic. The blocks and the 10 uA ibias add up to the supply current within 0.1 %. OTA2 and the clock generator stay over their budgets (budget_power in the pending list). With the previous drawing (CI run of commit b29eb16) the clock generator drew 142.0 uA at tt; the redraw's longer phase lines add about 8 uA there.
+Runs: the loop bench in the CI run of commit c4c946b, the redrawn int1 extracted, the other blocks schematic. The blocks and the 10 uA ibias add up to the supply current within 0.1 %. OTA2 and the clock generator stay over their budgets (budget_power in the pending list). With the previous drawing (CI run of commit b29eb16) the clock generator drew 142.0 uA at tt; the redraw adds about 8 uA there, most likely through the wiring of the phase lines inside int1, which was not checked.
 
 ### Failure: timestep too small at clk with the redrawn int1
 
