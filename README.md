@@ -24,7 +24,7 @@ The whole circuit runs on transistors at every corner, with integrator 1 drawn a
 | Latest dout edge after clk (ns) | at most 10 | 2.343 | 3.501 | 3.664 | 1.592 | extracted int1, redraw |
 | Earliest dout edge after clk (ns) | at least 1 | 2.029 | 3.099 | 3.125 | 1.381 | extracted int1, redraw |
 | int1 settling, both step polarities (ns) | at most 12 | 9.55 | 11.87 | 11.12 | 8.53 | extracted, redraw |
-| int1 DC gain (dB) | at least 55 | 54.42 | 51.24 | 55.19 | 57.02 | schematic |
+| int1 DC gain (dB) | at least 55 | 54.38 | 51.91 | 55.14 | 57.00 | schematic, at the redraw's clocked point |
 | int1 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 67.9, 76.1, 96.6 | 69.2, 79.8, 91.9 | 70.3, 79.6, 95.2 | 66.7, 74.3, 97.0 | schematic |
 | int2 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 91.7, 70.8, 73.6 | 95.1, 72.2, 75.0 | 95.1, 72.2, 72.6 | 90.1, 68.3, 70.7 | schematic |
 | Input noise, 0 to 500 kHz at 85 C (uVrms) | at most 60 | 70.1 | 65.2 | 65.2 | 76.0 | schematic estimate (ff_cold from the transient fallback) |
