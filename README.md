@@ -14,7 +14,7 @@ Elkwave is a second-order, single-bit, switched-capacitor delta-sigma modulator 
 
 ## Results
 
-The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. Integrator 1 is the redrawn layout of commit a2c1003. Its settling below comes from `signoff sim` runs of that drawing and the input noise from the noise deck with its comparator held in reset; the other transistor figures are from the run of `make test` on a clean clone of commit b29eb16 with the previous drawing, which reproduced those of commit 3a78fff, and the model's from the same run (see the design notes, CI run). The loop rows marked redraw are from the clean-clone CI run of commit c4c946b (its final loop deck), whose fifth tt sample had not finished when this record was written. Integrator 1 is extracted from its layout wherever it appears (loop, start-up, settling, agreement, the model's block runs, and the loop-gain bench's clocked copy); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure. Model and transistors agree on the ones density at 0.2519 V at every corner (193 ones each, CI run of commit 3a78fff with the earlier model), and at tt over a sweep from -0.4 to 0.4 V within one count of 256 (`make density-sweep`, outside CI).
+The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. Integrator 1 is the redrawn layout of commit a2c1003. Its settling below comes from `signoff sim` runs of that drawing and the input noise from the noise deck with its comparator held in reset; the other transistor figures are from the run of `make test` on a clean clone of commit b29eb16 with the previous drawing, which reproduced those of commit 3a78fff, and the model's from the same run (see the design notes, CI run). The loop and DC-gain rows that name the redraw are from the clean-clone CI run of commit c4c946b (its final loop deck), whose fifth tt sample had not finished when this record was written. Integrator 1 is extracted from its layout wherever it appears (loop, start-up, settling, agreement, the model's block runs, and the loop-gain bench's clocked copy); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure. Model and transistors agree on the ones density at 0.2519 V at every corner (193 ones each, CI run of commit 3a78fff with the earlier model), and at tt over a sweep from -0.4 to 0.4 V within one count of 256 (`make density-sweep`, outside CI).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
