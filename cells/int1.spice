@@ -1,31 +1,36 @@
 .subckt int1_ota vdd vss gp gn outp outn cmc vbn vbnc vbp vbpc
+* FINGERS
+* Each mirror's fingers are as wide as its reference's (2 um for the bias_gen units, 6 um for the
+* local diodes), so the kit's narrow-width shift is the same on both sides. Devices that mirror
+* nothing take fingers of about 8 um, so the drawn cell has half the one-finger instances to extract
+* and simulate. Every pair has an even count, so ABBA rows put both centroids on the row's centre.
 
 * INPUT PAIR
 xtail tail vbp vdd vdd sg13_lv_pmos w=128u l=0.5u ng=64       ; 16 units, about 200 uA
-xinp fp gp tail tail sg13_lv_pmos w=128u l=0.5u ng=32          ; 64 um2 each for flicker, gm about 1.5 mS
-xinn fn gn tail tail sg13_lv_pmos w=128u l=0.5u ng=32
+xinp fp gp tail tail sg13_lv_pmos w=128u l=0.5u ng=16          ; 64 um2 each for flicker, gm about 1.5 mS
+xinn fn gn tail tail sg13_lv_pmos w=128u l=0.5u ng=16
 
 * LOCAL BIAS FOR THE LONG SINKS AND LOADS
 * The sinks and loads are long for flicker noise and output resistance, so they can't mirror the
 * 0.5 um units of bias_gen. Each gets a diode of its own length fed by one unit.
 xbnf vbl vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
-xbnd vbl vbl vss vss sg13_lv_nmos w=12u l=3u ng=3
+xbnd vbl vbl vss vss sg13_lv_nmos w=12u l=3u ng=2
 xbpf vpl vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
-xbpd vpl vpl vdd vdd sg13_lv_pmos w=24u l=2u ng=6
+xbpd vpl vpl vdd vdd sg13_lv_pmos w=24u l=2u ng=4
 
 * FOLDING SINKS
-xskp fp vbl vss vss sg13_lv_nmos w=132u l=3u ng=33            ; about 160 uA with the CMFB pair
-xskn fn vbl vss vss sg13_lv_nmos w=132u l=3u ng=33
-xscp fp cmc vss vss sg13_lv_nmos w=12u l=2u ng=3              ; about 20 uA with cmc at vbn
-xscn fn cmc vss vss sg13_lv_nmos w=12u l=2u ng=3
+xskp fp vbl vss vss sg13_lv_nmos w=132u l=3u ng=22            ; about 160 uA with the CMFB pair, 6 um fingers as xbnd
+xskn fn vbl vss vss sg13_lv_nmos w=132u l=3u ng=22
+xscp fp cmc vss vss sg13_lv_nmos w=12u l=2u ng=2              ; about 20 uA with cmc at vbn
+xscn fn cmc vss vss sg13_lv_nmos w=12u l=2u ng=2
 
 * CASCODES AND LOADS
-xncp outp vbnc fp vss sg13_lv_nmos w=96u l=1u ng=24            ; 1 um, since 2 um put a slow pole at the fold
-xncn outn vbnc fn vss sg13_lv_nmos w=96u l=1u ng=24
-xpcp outp vbpc sp vdd sg13_lv_pmos w=64u l=1u ng=16            ; output resistance, PMOS side
-xpcn outn vbpc sn vdd sg13_lv_pmos w=64u l=1u ng=16
-xldp sp vpl vdd vdd sg13_lv_pmos w=108u l=2u ng=27             ; about 60 uA
-xldn sn vpl vdd vdd sg13_lv_pmos w=108u l=2u ng=27
+xncp outp vbnc fp vss sg13_lv_nmos w=96u l=1u ng=12            ; 1 um, since 2 um put a slow pole at the fold
+xncn outn vbnc fn vss sg13_lv_nmos w=96u l=1u ng=12
+xpcp outp vbpc sp vdd sg13_lv_pmos w=64u l=1u ng=8            ; output resistance, PMOS side
+xpcn outn vbpc sn vdd sg13_lv_pmos w=64u l=1u ng=8
+xldp sp vpl vdd vdd sg13_lv_pmos w=108u l=2u ng=18             ; about 60 uA, 6 um fingers as xbpd
+xldn sn vpl vdd vdd sg13_lv_pmos w=108u l=2u ng=18
 .ends int1_ota
 
 .subckt int1_branch vdd vss in bot top vg refp refn p1 p1b p1e p2e refpsel refnsel vcmi
@@ -38,11 +43,11 @@ xstop top p1e vcmi vss sg13_lv_nmos w=4u l=0.3u               ; top plate at vcm
 
 * REFERENCE
 * refn passes through NMOS alone and refp through PMOS alone, sized for the 800 Ohm path budget
-xdp bot refpsel refp vdd sg13_lv_pmos w=60u l=0.13u ng=12
-xdn bot refnsel refn vss sg13_lv_nmos w=20u l=0.13u ng=4
+xdp bot refpsel refp vdd sg13_lv_pmos w=60u l=0.13u ng=6
+xdn bot refnsel refn vss sg13_lv_nmos w=20u l=0.13u ng=2
 
 * VIRTUAL GROUND
-xsv top p2e vg vss sg13_lv_nmos w=20u l=0.13u ng=4
+xsv top p2e vg vss sg13_lv_nmos w=20u l=0.13u ng=2
 
 * SAMPLING CAPACITOR
 xcs bot top int1_cs
