@@ -34,7 +34,7 @@ typical: setup layout
 layout: build/layout/int1.gds
 
 # The supply-drop figures take OTA1's device currents from a schematic run at tt.
-build/layout/ota1_currents.txt: scripts/ota1_currents.tcl cells/int1.spice cells/bias_gen.spice
+build/layout/ota1_currents.txt: scripts/ota1_currents.tcl model/blocks.tcl cells/int1.spice cells/bias_gen.spice
 	@mkdir -p build/layout
 	tclsh scripts/ota1_currents.tcl cells/int1.spice $@
 

@@ -14,6 +14,8 @@ if {![info exists env(PDK_ROOT)]} {
     exit 1
 }
 set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+# The input, reference and bias sources are the block benches' own.
+source [file join $root model blocks.tcl]
 
 # OTA1 DEVICES
 set handle [open $source]
@@ -70,15 +72,10 @@ set deck "OTA1 device currents at tt with int1 held in reset
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-ibias vdd ibias 10u
-ribias vdd ibias 1meg
-xbias vdd vss ibias vbn vbnc vbp vbpc vcmi vcmo bias_gen
-vinp inp 0 0.6
-vinn inn 0 0.6
-vrefp refp 0 0.85
-vrefn refn 0 0.35
-
+[blocks::bench_sources 0.6 0.6]
 * PHASES
+* Ideal phases with clock_gen's order and gaps. In every phase 2 the p side's DAC takes refn and
+* the n side's refp.
 vp1 p1 0 pulse(0 {vdd} 1n 0.2n 0.2n 14.6n $period)
 vp1b p1b 0 pulse({vdd} 0 1n 0.2n 0.2n 14.6n $period)
 vp1e p1e 0 pulse(0 {vdd} 1n 0.2n 0.2n 14.3n $period)
@@ -87,10 +84,14 @@ vp2 p2 0 pulse(0 {vdd} 16.2n 0.2n 0.2n 14.6n $period)
 vp2b p2b 0 pulse({vdd} 0 16.2n 0.2n 0.2n 14.6n $period)
 vp2e p2e 0 pulse(0 {vdd} 16.2n 0.2n 0.2n 14.3n $period)
 vp2eb p2eb 0 pulse({vdd} 0 16.2n 0.2n 0.2n 14.3n $period)
+vp2y p2y 0 0
+vp2yb p2yb 0 {vdd}
+vp2n p2n 0 pulse(0 {vdd} 16.2n 0.2n 0.2n 14.6n $period)
+vp2nb p2nb 0 pulse({vdd} 0 16.2n 0.2n 0.2n 14.6n $period)
 vrst rsts 0 {vdd}
 vrstb rstsb 0 0
 
-xdut vdd vss inp inn refp refn x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb vss vdd p2 p2b rsts rstsb
+xdut vdd vss inp inn refp refn x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb rsts rstsb
 + vbn vbnc vbp vbpc vcmi vcmo int1
 
 .control
