@@ -166,7 +166,7 @@ This review read the drawn integrator, the model, the measurement and the decima
      - Only the input pair is matched. Loads, cascodes and sinks are not interleaved, have no dummies, and the odd finger counts of sinks and loads can't interleave.
      - risks the offset and the mismatch rows
      - Even finger counts, ABBA rows with end dummies, diodes centred.
-     - In part: every OTA row is ABBA about its centre with end dummies, and the script prints each group's centroid. The present cell's odd counts (sinks 33, CMFB pair 3) leave the CMFB pair 2.8 and 3.9 um off centre and the bias diodes beside the centre; even counts come with the resized cell (pending as int1_layout_repairs). The loop's mismatch samples run with the redraw extracted in CI.
+     - Done: every OTA row is ABBA about its centre with end dummies, every pair now has an even finger count (fingers of about 8 um, and each mirror at its reference's finger width), and the script prints each group's centroid, all on their row's centre, with the bias diodes at the centre (``doc/design-notes.md``, Integrator 1 layout, Fingers of 8 um). The first redraw's odd counts had left the CMFB pair 2.8 and 3.9 um off centre. The loop's mismatch samples run with the redraw extracted in CI.
    * - R26
      - CI1 is not common-centroid, and the CMFB sense capacitors are 108 um apart.
      - risks matching
@@ -186,7 +186,7 @@ This review read the drawn integrator, the model, the measurement and the decima
      - The extracted int1 holds 420 MOS instances against 40 in the schematic, so one loop run took 32.5 minutes of CPU at tt extracted against 7 on the schematic, and CI runs thirteen of them. A clean-clone run of commit e60c7e6 took 139 minutes, past the 120-minute limit, partly because runs started in the configuration's order and the agreement runs came last. KLU took 630 s against 753 s on a 64-cycle slice of the loop.
      - blocks landing
      - Long benches first, fewer and wider fingers where matching allows, every long deck timed.
-     - In part: each long bench's CPU time, the KLU trials and CI's wall time are in ``doc/design-notes.md`` (CI time, CI run), and ``signoff/int1.toml`` runs beside the whole circuit. KLU moved the loop's counts, so only the start-up deck uses it. signoff orders runs by the locked rows, so the agreement runs still start about 30 minutes in. The redraw of the present cell has 428 instances, one a finger, so it does not cut the loop's time; fewer and wider fingers come with the resized cell, and CI's time stays pending as ci_time.
+     - In part: each long bench's CPU time, the KLU trials and CI's wall time are in ``doc/design-notes.md`` (CI time, CI run), and ``signoff/int1.toml`` runs beside the whole circuit. KLU moved the loop's counts, so only the start-up deck uses it. signoff orders runs by the locked rows, so the agreement runs still start about 30 minutes in. The redraw now draws fingers of about 8 um where a device mirrors nothing (291 instances against 428), which cut a loop run at tt from 1,137 to 916 s of CPU, and the clean-clone CI run of commit b62e9b2 took 76 minutes on 8 cores; CI's 60-minute goal stays pending as ci_time.
    * - R30
      - int1_settle's ``tran 10p 346n`` caps every step at 10 ps over the whole run, so it takes about 7 minutes of CPU a corner extracted, in both configurations.
      - costs CI time

@@ -14,43 +14,43 @@ Elkwave is a second-order, single-bit, switched-capacitor delta-sigma modulator 
 
 ## Results
 
-The whole circuit runs on transistors at every corner, with integrator 1 drawn and extracted. Integrator 1 is the redrawn layout of commit a2c1003. Its settling below comes from `signoff sim` runs of that drawing and the input noise from the noise deck with its comparator held in reset; the other transistor figures are from the run of `make test` on a clean clone of commit b29eb16 with the previous drawing, which reproduced those of commit 3a78fff, and the model's from the same run (see the design notes, CI run). The loop and DC-gain rows that name the redraw are from the clean-clone CI run of commit c4c946b (its final loop deck), whose fifth tt sample had not finished when this record was written. Integrator 1 is extracted from its layout wherever it appears (loop, start-up, settling, agreement, the model's block runs, and the loop-gain bench's clocked copy); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure. Model and transistors agree on the ones density at 0.2519 V at every corner (193 ones each, CI run of commit 3a78fff with the earlier model), and at tt over a sweep from -0.4 to 0.4 V within one count of 256 (`make density-sweep`, outside CI).
+The whole circuit runs on transistors at every corner, with integrator 1 drawn in fingers of about 8 um and extracted. Every figure below comes from the run of `make test` on a clean clone of commit b62e9b2 (design notes, CI run). Integrator 1 is extracted from its layout wherever it appears (loop, start-up, settling, agreement, the model's block runs, and the loop-gain bench's clocked copy); every other block, and the loop-gain and noise benches' sub-blocks, are schematics. Rows not met are listed in `signoff/pending` with their best figure. Model and transistors agree on the ones density at 0.2519 V at every corner (193 ones each) in the same run, and at tt over a sweep from -0.4 to 0.4 V within one count of 256 (`make density-sweep`, outside CI, with the earlier layout).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Ones density, 0.25 V DC, 256 cycles | 0.73 to 0.77 | 0.750 | 0.750 | 0.750 | 0.750 | extracted int1, redraw |
-| Ones density, five mismatch samples | 0.73 to 0.77 | 0.750 in samples 1 to 4 | | | | extracted int1, redraw |
-| Supply power (mW) | at most 1.5 at tt | 0.907 | 0.730 | 0.666 | 1.117 | extracted int1, redraw |
-| Latest dout edge after clk (ns) | at most 10 | 2.343 | 3.501 | 3.664 | 1.592 | extracted int1, redraw |
-| Earliest dout edge after clk (ns) | at least 1 | 2.029 | 3.099 | 3.125 | 1.381 | extracted int1, redraw |
-| int1 settling, both step polarities (ns) | at most 12 | 9.55 | 11.87 | 11.12 | 8.53 | extracted, redraw |
-| int1 DC gain (dB) | at least 55 | 54.38 | 51.91 | 55.14 | 57.00 | schematic, at the redraw's clocked point |
-| int1 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 67.9, 76.1, 96.6 | 69.2, 79.8, 91.9 | 70.3, 79.6, 95.2 | 66.7, 74.3, 97.0 | schematic |
+| Ones density, 0.25 V DC, 256 cycles | 0.73 to 0.77 | 0.750 | 0.750 | 0.750 | 0.750 | extracted int1 |
+| Ones density, five mismatch samples | 0.73 to 0.77 | 0.750 in every sample | | | | extracted int1 |
+| Supply power (mW) | at most 1.5 at tt | 0.902 | 0.725 | 0.660 | 1.108 | extracted int1 |
+| Latest dout edge after clk (ns) | at most 10 | 2.205 | 3.451 | 3.788 | 1.554 | extracted int1 |
+| Earliest dout edge after clk (ns) | at least 1 | 2.019 | 3.099 | 3.132 | 1.379 | extracted int1 |
+| int1 settling, both step polarities (ns) | at most 12 | 9.87 | 11.85 | 11.44 | 8.52 | extracted |
+| int1 DC gain (dB) | at least 55 | 54.28 | 51.50 | 54.99 | 56.86 | schematic, at the extracted cell's clocked point, misses |
+| int1 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 67.7, 76.1, 95.1 | 69.0, 77.9, 95.3 | 70.1, 79.2, 95.1 | 66.6, 74.4, 95.7 | schematic |
 | int2 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 91.7, 70.8, 73.6 | 95.1, 72.2, 75.0 | 95.1, 72.2, 72.6 | 90.1, 68.3, 70.7 | schematic |
-| Input noise, 0 to 500 kHz at 85 C (uVrms) | at most 60 | 70.1 | 65.2 | 65.2 | 76.0 | schematic estimate (ff_cold from the transient fallback) |
-| Start-up after the supply ramp (us) | at most 2 | 0.248 | 0.154 | 0.404 | 0.498 | extracted int1 |
+| Input noise, 0 to 500 kHz at 85 C (uVrms) | at most 60 | 70.3 | 65.4 | 65.4 | 67.9 | schematic estimate (ff_cold from the transient fallback), misses |
+| Start-up after the supply ramp (us) | at most 2 | 0.279 | 0.154 | 0.404 | 0.467 | extracted int1 |
 | Comparator resolve time, 1 mV (ns) | at most 5 | 0.788 | 1.352 | 1.616 | 0.502 | schematic |
 | Gap between phases (ns) | 0.5 to 1.5 | 0.803 | 1.236 | 1.256 | 0.556 | schematic |
 | Early-phase lead, least and most (ns) | 0.2 to 0.5 | 0.294, 0.294 | 0.411, 0.413 | 0.436, 0.439 | 0.222, 0.222 | schematic |
-| SNDR at -6 dBFS, 0 to 500 kHz (dB) | at least 60 | 54.70 | 55.15 | 55.39 | 54.75 | model (ideal loop 55.20) |
-| SFDR at -6 dBFS (dB) | at least 70 | 74.91 | 75.53 | 74.99 | 75.62 | model |
+| SNDR at -6 dBFS, 0 to 500 kHz (dB) | at least 60 | 55.21 | 55.27 | 54.98 | 54.96 | model (ideal loop 55.20), misses |
+| SFDR at -6 dBFS (dB) | at least 70 | 75.97 | 76.52 | 74.03 | 76.09 | model |
 | Decimator: mismatched words, unknown outputs, route and antenna violations, unconstrained endpoints | 0 | 0, 0, 0, 0, 0 | | | | RTL and routed flow, single runs |
 | Decimator slack, setup and hold, slow and fast (ns) | at least 0 | 9.629, 0.287 (slow); 9.849, 0.122 (fast) | | | | routed flow, single run |
 
-The int1 loop-gain figures are taken at the clocked operating point of the extracted cell, with the OTA's schematic sub-blocks in the AC copies. Integrator 1's layout is 479.3 x 228.6 um (109,559 um2), with supply straps, matched rows, a point-symmetric capacitor array, mirrored trunks and a guard ring, and passes DRC and LVS (`signoff/int1.toml`). `doc/datasheet.md` is the datasheet, with the main curves and the area. `doc/design-notes.md` gives the rest of the figures, the crossings and the failures met, and `doc/design_review.rst` the review findings and their tests.
+The int1 loop-gain figures are taken at the clocked operating point of the extracted cell, with the OTA's schematic sub-blocks in the AC copies. Integrator 1's layout is 382.6 x 228.6 um (87,453 um2), 291 MOS instances, with supply straps, matched rows, a point-symmetric capacitor array, mirrored trunks and a guard ring, and passes DRC and LVS (`signoff/int1.toml`). `doc/datasheet.md` is the datasheet, with the main curves and the area. `doc/design-notes.md` gives the rest of the figures, the crossings and the failures met, and `doc/design_review.rst` the review findings and their tests.
 
 ![Integrator 1 layout](doc/int1_layout.png)
 
 ## Quick start
 
-The first command draws integrator 1, then runs the whole modulator on transistors at typical, with integrator 1 extracted, and prints its ones density (`ones_density`) and supply power (`power_mw`), in about 21 minutes on one core. The second runs the tests that CI runs: the sign-off of every configuration in `signoff/` (`elkwave.toml` for the whole circuit, `int1.toml` for integrator 1's layout), then the pending list.
+The first command draws integrator 1, then runs the whole modulator on transistors at typical, with integrator 1 extracted, and prints its ones density (`ones_density`) and supply power (`power_mw`), in about 16 minutes on one core. The second runs the tests that CI runs: the sign-off of every configuration in `signoff/` (`elkwave.toml` for the whole circuit, `int1.toml` for integrator 1's layout), then the pending list.
 
 ```
 make typical
 make test
 ```
 
-`make test` runs `signoff/int1.toml` on two cores beside `signoff/elkwave.toml`, and took 68 minutes on 8 cores for commit 3a78fff and 71 minutes for commit b29eb16, whose run ended in SIGNOFF FAIL on the agreement bench and the bias fault (design notes, CI run). Both install the Debian packages they need (tcl, tcllib, gnuplot-nox) when they are missing. The project needs these tools on the machine: `signoff` (the sign-off command, which also runs KLayout's DRC, Magic and netgen), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE` for the layout script, Icarus Verilog 13 for the model and the decimator's benches, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` for the decimator's flow, GNU make and tclsh. `make test` also runs the SNDR measurement's and the plot script's tests and prints their counts. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make density-sweep` the loop at nine DC inputs at tt, both outside CI. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, with its reason.
+`make test` runs `signoff/int1.toml` on two cores beside `signoff/elkwave.toml`, and took 76 minutes on 8 cores for commit b62e9b2, ending in SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for integrator 1 (design notes, CI run). Both install the Debian packages they need (tcl, tcllib, gnuplot-nox) when they are missing. The project needs these tools on the machine: `signoff` (the sign-off command, which also runs KLayout's DRC, Magic and netgen), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE` for the layout script, Icarus Verilog 13 for the model and the decimator's benches, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` for the decimator's flow, GNU make and tclsh. `make test` also runs the SNDR measurement's and the plot script's tests and prints their counts. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make density-sweep` the loop at nine DC inputs at tt, both outside CI. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, with its reason.
 
 ## Ports
 

@@ -36,32 +36,32 @@ The first valid word comes 33 clock cycles (1.03 us at 32 MHz) after the first r
 
 ## Performance
 
-Sources: "extracted" is the whole modulator on transistors with integrator 1 extracted from its layout and the other blocks as schematics; "schematic" is a bench of schematic sub-blocks; "model" is the real-number model with each corner's block parameters. Integrator 1 is now the redrawn layout of commit a2c1003 (design notes, Integrator 1 layout). Its settling comes from `signoff sim` runs of that drawing, and the input noise from the noise deck with its comparator held in reset (commit 2b161ec). The other transistor figures come from the CI run of commit b29eb16 with the previous drawing, which gave the same figures as the CI run of commit 3a78fff. The rows marked redraw come from the clean-clone CI run of commit c4c946b, whose loop deck has the final shunts and clock-pin wire; its fifth tt sample, start-up, model and agreement runs had not finished when this record was written, so those rows still quote the previous drawing. The model's figures come from the CI run of commit b29eb16, with the model's block fits and distortion of that commit; the model's agreement with the transistors is from the earlier CI run of commit 3a78fff, because the agreement bench did not run in the later one (design notes, CI run). Rows that miss stand in `signoff/pending` with their reasons.
+Sources: "extracted" is the whole modulator on transistors with integrator 1 extracted from its layout and the other blocks as schematics; "schematic" is a bench of schematic sub-blocks; "model" is the real-number model with each corner's block parameters. Integrator 1 is the redrawn layout with fingers of about 8 um (design notes, Integrator 1 layout). Every figure in the table comes from the run of `make test` on a clean clone of commit b62e9b2 (design notes, CI run). Rows that miss stand in `signoff/pending` with their reasons.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Ones density, 0.25 V DC, 256 cycles | 0.73 to 0.77 | 0.750 | 0.750 | 0.750 | 0.750 | extracted, redraw |
-| Ones density, five mismatch samples | 0.73 to 0.77 | 0.750 in samples 1 to 4 | | | | extracted, redraw |
-| Supply power (mW) | at most 1.5 at tt | 0.907 | 0.730 | 0.666 | 1.117 | extracted, redraw |
-| Start-up after the supply ramp (us) | at most 2 | 0.248 | 0.154 | 0.404 | 0.498 | extracted |
-| Latest dout edge after clk (ns) | at most 10 | 2.343 | 3.501 | 3.664 | 1.592 | extracted, redraw |
-| Earliest dout edge after clk (ns) | at least 1 | 2.029 | 3.099 | 3.125 | 1.381 | extracted, redraw |
-| int1 settling to 0.1 %, both polarities (ns) | at most 12 | 9.55 | 11.87 | 11.12 | 8.53 | extracted, redraw |
-| int1 DC gain (dB) | at least 55 | 54.38 | 51.91 | 55.14 | 57.00 | schematic at the redraw's clocked point, misses |
-| int1 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 67.9, 76.1, 96.6 | 69.2, 79.8, 91.9 | 70.3, 79.6, 95.2 | 66.7, 74.3, 97.0 | schematic |
+| Ones density, 0.25 V DC, 256 cycles | 0.73 to 0.77 | 0.750 | 0.750 | 0.750 | 0.750 | extracted |
+| Ones density, five mismatch samples | 0.73 to 0.77 | 0.750 in every sample | | | | extracted |
+| Supply power (mW) | at most 1.5 at tt | 0.902 | 0.725 | 0.660 | 1.108 | extracted |
+| Start-up after the supply ramp (us) | at most 2 | 0.279 | 0.154 | 0.404 | 0.467 | extracted |
+| Latest dout edge after clk (ns) | at most 10 | 2.205 | 3.451 | 3.788 | 1.554 | extracted |
+| Earliest dout edge after clk (ns) | at least 1 | 2.019 | 3.099 | 3.132 | 1.379 | extracted |
+| int1 settling to 0.1 %, both polarities (ns) | at most 12 | 9.87 | 11.85 | 11.44 | 8.52 | extracted |
+| int1 DC gain (dB) | at least 55 | 54.28 | 51.50 | 54.99 | 56.86 | schematic at the extracted cell's clocked point, misses |
+| int1 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 67.7, 76.1, 95.1 | 69.0, 77.9, 95.3 | 70.1, 79.2, 95.1 | 66.6, 74.4, 95.7 | schematic |
 | int2 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 91.7, 70.8, 73.6 | 95.1, 72.2, 75.0 | 95.1, 72.2, 72.6 | 90.1, 68.3, 70.7 | schematic |
-| Input noise, 0 to 500 kHz at 85 C (uVrms) | at most 60 | 70.1 | 65.2 | 65.2 | 76.0 | schematic estimate from .noise, misses; ff_cold from ngspice's transient fallback |
+| Input noise, 0 to 500 kHz at 85 C (uVrms) | at most 60 | 70.3 | 65.4 | 65.4 | 67.9 | schematic estimate from .noise, misses; ff_cold from ngspice's transient fallback |
 | Comparator resolve time, 1 mV (ns) | at most 5 | 0.788 | 1.352 | 1.616 | 0.502 | schematic |
-| SNDR at -6 dBFS, 0 to 500 kHz (dB) | at least 60 | 54.70 | 55.15 | 55.39 | 54.75 | model, misses |
-| SFDR at -6 dBFS (dB) | at least 70 | 74.91 | 75.53 | 74.99 | 75.62 | model |
-| HD2 and HD3 at -6 dBFS (dBc) | | -99.6, -90.5 | -85.5, -77.4 | -99.7, -92.0 | -76.6, -84.9 | model |
-| Peak SNDR (dB) | stretch, 66 | 57.41 | 57.31 | 57.28 | 56.83 | model |
-| Dynamic range (dB) | stretch, 68 | 62.70 | 62.95 | 62.71 | 62.67 | model |
+| SNDR at -6 dBFS, 0 to 500 kHz (dB) | at least 60 | 55.21 | 55.27 | 54.98 | 54.96 | model, misses |
+| SFDR at -6 dBFS (dB) | at least 70 | 75.97 | 76.52 | 74.03 | 76.09 | model |
+| HD2 and HD3 at -6 dBFS (dBc) | | -96.6, -86.2 | -83.3, -77.5 | -84.1, -83.8 | -89.1, -85.9 | model |
+| Peak SNDR (dB) | stretch, 66 | 57.16 | 57.26 | 56.99 | 56.85 | model |
+| Dynamic range (dB) | stretch, 68 | 62.72 | 62.68 | 62.88 | 62.67 | model |
 | Model against transistors, ones density at 0.2519 V | within 0.01 | 0 | 0 | 0 | 0 | model and extracted |
 | Decimator words mismatched, unknown outputs, route violations, antenna violations, unconstrained endpoints | 0 | 0, 0, 0, 0, 0 | | | | RTL, routed flow |
 | Decimator setup and hold slack, slow and fast, 5 % derate (ns) | at least 0 | 9.629, 0.287 (slow); 9.849, 0.122 (fast) | | | | routed flow |
 
-The SNDR row is beyond this loop alone: the ideal difference equations give 55.20 dB at -6 dBFS and 56.5 dB at best, so the 60 dB row and the stretch rows need the 2-1 cascade. The tone is coherent on bin 251 (30.64 kHz) of 2^18 points under a Hann window. The SFDR row takes the largest in-band bin other than the tone, which at -6 dBFS is shaped noise near 490 kHz at every corner, not the third harmonic; HD2 and HD3 are listed beside it. The spectrum, SNDR-against-level and SFDR-against-tone figures below were made with the earlier model of commit 3eff9b3, which had no distortion.
+The SNDR row is beyond this loop alone: the ideal difference equations give 55.20 dB at -6 dBFS and 56.5 dB at best, so the 60 dB row and the stretch rows need the 2-1 cascade. The tone is coherent on bin 251 (30.64 kHz) of 2^18 points under a Hann window. The SFDR row takes the largest in-band bin other than the tone, which at -6 dBFS is shaped noise between 441 and 489 kHz at every corner in the CI run of commit b62e9b2, not the third harmonic; HD2 and HD3 are listed beside it. The spectrum, SNDR-against-level and SFDR-against-tone figures below were made with the earlier model of commit 3eff9b3, which had no distortion.
 
 ## Curves
 
@@ -98,12 +98,12 @@ The plots are made by `scripts/plots.tcl` (`make plots`) from files that `script
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| int1 | 109,559 | drawn (479.3 x 228.6 um) |
-| int2 | 56,649 | estimate |
-| clock_gen | 16,090 | estimate |
-| bias_gen | 6,225 | estimate |
-| comparator | 895 | estimate |
+| int1 | 87,453 | drawn (382.6 x 228.6 um) |
+| int2 | 45,724 | estimate |
+| clock_gen | 12,987 | estimate |
+| bias_gen | 5,025 | estimate |
+| comparator | 722 | estimate |
 | sinc3_decimator | 14,659 | standard cells in the routed flow (48,609 um2 die) |
-| Total | about 204,100 | |
+| Total | about 166,600 | |
 
-The estimates come from `tclsh scripts/area.tcl 109559`, which sums each block's device areas and scales them by int1's ratio of drawn area to device area (15.9, with the redraw's straps, trunks, dummies and ring, so the estimates are pessimistic). Block-to-block routing is not included.
+The estimates come from `tclsh scripts/area.tcl 87453`, which sums each block's device areas and scales them by int1's ratio of drawn area to device area (12.8, with the redraw's straps, trunks, dummies and ring, so the estimates are pessimistic). Block-to-block routing is not included.

@@ -360,7 +360,7 @@ The earlier settling and noise figures came from states that the decks never rea
 `layout/int1.py` draws int1 with the kit's KLayout device cells (library SG13_dev), one PCell a finger. It reads and flattens `cells/int1.spice` when it runs and draws every device at the netlist's w, l and ng, so a size change reaches the layout, and it stops with an error that names any device of its plan missing from the netlist, or any netlist MOS it does not place. `make layout` first runs `scripts/ota1_currents.tcl`, which simulates the schematic at tt with int1 clocked and held in reset and writes each OTA1 device's current, then writes `build/layout/int1.gds`, which is never committed. `$PYTHON_EXE layout/render.py build/layout/int1.gds doc/int1_layout.png 480` renders the picture.
 
 - Switch rows stand at the top, then the OTA rows: loads, PMOS cascodes, NMOS cascodes, sinks with the CMFB pair, the input pair in its own NWell tied to the tail, and the tail.
-- Every OTA row is matched. Each pair is split into units that differ by at most one finger and interleaved ABBA from the row centre outwards, mirrored about the centre, where the bias diodes stand, with a one-finger dummy at each end. A device with an odd finger count leaves its odd finger beside the centre.
+- Every OTA row is matched. Each pair is split into units that differ by at most one finger and interleaved ABBA from the row centre outwards, mirrored about the centre, where the bias diodes stand, with a one-finger dummy at each end. A device with an odd finger count would leave its odd finger beside the centre; every count in the present cell is even.
 - Each row has a 3 um Metal4 strap over a 1.2 um source bar with three-via stacks, each mirror's sources on one strap with its diode, and two 12 um TopMetal1 supply trunks run down the OTA's centre.
 - The capacitors form a 6 x 6 array: CI1 of both sides and Cs1 of both sides each point-symmetric about the array centre, and the CMFB sense and refresh capacitors as point-symmetric pairs in its middle, with a ring of dummy units on vss.
 - The signal trunks are in mirrored order about a vss shield between the two halves, gp and gn have vss shields, and a substrate ring surrounds the OTA. The sensitive nets get an empty track on each side.
@@ -368,19 +368,19 @@ The earlier settling and noise figures came from states that the decks never rea
 
 The script prints each matched group's centroid and the worst supply drop to every OTA1 source from the drawn straps (88 mOhm/sq for Metal4, 18 mOhm/sq for TopMetal1, 9 Ohm a via) with the simulated currents.
 
-| Group | Centroid from its row or array centre (um) |
-|---|---|
-| Loads xldp, xldn | +0.22, +0.37 |
-| PMOS and NMOS cascodes, input pair, tail | 0.00 |
-| Sinks xskp, xskn | -0.00, +0.13 |
-| CMFB pair xscp, xscn (3 fingers each) | +2.79, +3.95 |
-| Bias diodes xbpd, xbnd | -4.10, -7.96 |
-| CI1 and Cs1 of both sides | (0.00, 0.00) |
-| CMFB sense, refresh (pairs) | (-6.0, +16.15) and (+6.0, -16.15), (+6.0, +16.15) and (-6.0, -16.15) |
+| Group | Centroid from its row or array centre (um), 8 um fingers | First redraw |
+|---|---|---|
+| Loads xldp, xldn | 0.00, 0.00 | +0.22, +0.37 |
+| PMOS and NMOS cascodes, input pair, tail | 0.00 | 0.00 |
+| Sinks xskp, xskn | 0.00, 0.00 | -0.00, +0.13 |
+| CMFB pair xscp, xscn | 0.00, 0.00 (2 fingers each) | +2.79, +3.95 (3 fingers each) |
+| Bias diodes xbpd, xbnd | 0.00, 0.00 | -4.10, -7.96 |
+| CI1 and Cs1 of both sides | (0.00, 0.00) | (0.00, 0.00) |
+| CMFB sense, refresh (pairs) | (-6.0, +16.15) and (+6.0, -16.15), (+6.0, +16.15) and (-6.0, -16.15) | the same |
 
-The CMFB pair's three fingers a side can't be split evenly, so its centroids sit 2.8 and 3.9 um off centre, and the bias diodes stand beside the centre of rows whose pairs fill it. The worst supply drop is 0.49 mV (sinks, 151 uA each), 0.23 mV to the tail (212 uA) and 0.18 mV to the loads.
+In the first redraw the CMFB pair's three fingers a side could not be split evenly, so its centroids sat 2.8 and 3.9 um off centre and the bias diodes beside the centre of rows whose pairs filled it. With 8 um fingers (below) every count is even and every centroid is on its centre. The worst supply drop is 0.44 mV (sinks, 152 uA each), 0.24 mV to the tail (212 uA) and 0.18 mV to the loads (0.49, 0.23 and 0.18 mV in the first redraw).
 
-The layout is 479.3 x 228.6 um (109,559 um2), 428 MOS instances (one a finger, 420 in the previous layout). DRC in the kit's KLayout deck finds 0 errors (density and antenna rules are not run), LVS matches, and the planted layout fault is caught by LVS: `signoff run signoff/int1.toml -j 3` ended in SIGNOFF PASS on this drawing with the earlier settling deck.
+The layout is 382.6 x 228.6 um (87,453 um2), with 291 MOS instances, one a finger (479.3 x 228.6 um and 428 instances in the first redraw, 420 in the previous layout). DRC in the kit's KLayout deck finds 0 errors (density and antenna rules are not run), LVS matches, and the planted layout fault is caught by LVS: `signoff run signoff/int1.toml -j 3` ended in SIGNOFF PASS on both drawings.
 
 | Settling, extracted (ns) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -388,22 +388,45 @@ The layout is 479.3 x 228.6 um (109,559 um2), 428 MOS instances (one a finger, 4
 | Previous layout, present deck | at most 12 | 9.19 | 12.01 | 10.76 | 8.67 |
 | Redraw, earlier deck | at most 12 | 9.67 | 11.55 | 11.46 | 8.58 |
 | Redraw, present deck | at most 12 | 9.55 | 11.87 | 11.12 | 8.53 |
+| Redraw with 8 um fingers, present deck | at most 12 | 9.87 | 11.85 | 11.44 | 8.52 |
 
-Runs: `signoff run signoff/int1.toml -j 3` (earlier deck) and `signoff sim signoff/elkwave.toml int1_settle --corner C --samples 0` (present deck, whose operating point converges directly, see Integrator 1), extracted with Magic, capacitance only. The previous layout misses by 7 ps at ss_hot with the present deck, and the redraw keeps 0.13 ns of margin there.
+Runs: `signoff run signoff/int1.toml -j 3` (earlier deck) and `signoff sim signoff/elkwave.toml int1_settle --corner C --samples 0` (present deck, whose operating point converges directly, see Integrator 1), extracted with Magic, capacitance only; the last row is `signoff run signoff/int1.toml -j 3` on commit 7f16df0, whose figures the clean-clone CI runs of commits 7f16df0 and b62e9b2 repeated in `signoff/elkwave.toml`. The previous layout misses by 7 ps at ss_hot with the present deck, and the redraw keeps 0.13 ns of margin there, 0.15 ns with 8 um fingers. With 8 um fingers the operating point at ff_cold again comes from ngspice's transient fallback (see below).
 
-| Wiring capacitance (fF) | Previous layout | Redraw |
+| Wiring capacitance (fF) | Previous layout | Redraw | Redraw with 8 um fingers |
+|---|---|---|---|
+| gp, gn | 126.4, 133.2 | 156.0, 161.4 | 148.0, 153.3 |
+| x1p, x1n | 138.1, 155.6 | 186.4, 192.2 | 170.7, 177.2 |
+| Folding nodes fp, fn | 81.9, 87.6 | 149.6, 148.7 | 117.8, 119.9 |
+| Load nodes sp, sn | 39.4, 46.8 | 84.1, 79.1 | 68.5, 64.8 |
+| Tail, cmc | 102.4, 58.7 | 148.2, 94.8 | 129.6, 82.9 |
+| gp to x1n, gn to x1p | 5.61, 1.98 | 1.20, 1.78 | 1.20, 1.76 |
+| gp to gn | 11.3 | 10.9 | 11.3 |
+| x1p to x1n | 12.4 | 28.2 | 24.3 |
+| All wiring | 2029 | 2842 | 2413 |
+
+The columns are from `tclsh scripts/paired_nets.tcl` on the netlists that signoff extracted, in the CI run of commit b29eb16 and in the runs above. The cross terms between a virtual ground and the other side's output, which feed the input straight from the output, fell to a third on the p side, and the two sides now match within 6 fF. The straps and the wider rows add wiring on every node, and the outputs couple more to each other (28.2 against 12.4 fF, a differential load beside CI1), which the settling at ss_hot absorbs.
+
+### Fingers of 8 um
+
+The first redraw kept the schematic's fingers of 2 to 4 um, one extracted instance a finger, and its loop runs took about 19 minutes of CPU at tt beside five other runs (1,137 s), and 34 to 38 minutes of wall time in CI with twelve simulations on the eight cores. The kit's model also gives a one-finger instance other dynamics than the same finger inside a multi-finger device (Integrator 1, Attempt: clamped boosters with sinks at the tail current), so the schematic and the extraction differ more the more fingers a device has. Devices that mirror nothing now take fingers of about 8 um: input pair 16 a side, NMOS cascodes 12, PMOS cascodes 8 and the branch switches xdp, xdn and xsv 6, 2 and 2. A mirror keeps the finger width of its reference, because the kit's narrow-width shift otherwise moves its ratio (see Failure: mirrors with unequal finger widths): the tail and xbnf stay at bias_gen's 2 um, and the sinks, CMFB pair and xbnd take 6 um (22, 2 and 2 fingers), the loads and xbpd 6 um (18 and 4). Every width and length is unchanged, so each device keeps its gate area, and on the schematic at tt the tail's current is unchanged, the sinks' rose by 0.9 % and the CMFB pair, which the common-mode loop sets, carries 1.4 uA less (table).
+
+| Figure | First redraw | 8 um fingers |
 |---|---|---|
-| gp, gn | 126.4, 133.2 | 156.0, 161.4 |
-| x1p, x1n | 138.1, 155.6 | 186.4, 192.2 |
-| Folding nodes fp, fn | 81.9, 87.6 | 149.6, 148.7 |
-| Load nodes sp, sn | 39.4, 46.8 | 84.1, 79.1 |
-| Tail, cmc | 102.4, 58.7 | 148.2, 94.8 |
-| gp to x1n, gn to x1p | 5.61, 1.98 | 1.20, 1.78 |
-| gp to gn | 11.3 | 10.9 |
-| x1p to x1n | 12.4 | 28.2 |
-| All wiring | 2029 | 2842 |
+| MOS instances, extracted | 428 | 291 |
+| Loop at tt beside five other runs, CPU (s) | 1,137 | 916 |
+| Loop at tt: ones, power (mW), latest dout edge (ns) | 192, 0.907, 2.343 | 192, 0.902, 2.205 |
+| OTA1 currents at tt, schematic: tail, sinks, CMFB pair (uA) | 211.5, 150.8, 14.4 | 211.5, 152.1, 13.0 |
+| Settling at tt, ss_hot, ss_cold, ff_cold (ns) | 9.55, 11.87, 11.12, 8.53 | 9.87, 11.85, 11.44, 8.52 |
 
-Both columns are from `tclsh scripts/paired_nets.tcl` on the netlists that signoff extracted, in the CI run of commit b29eb16 and in the run above. The cross terms between a virtual ground and the other side's output, which feed the input straight from the output, fell to a third on the p side, and the two sides now match within 6 fF. The straps and the wider rows add wiring on every node, and the outputs couple more to each other (28.2 against 12.4 fF, a differential load beside CI1), which the settling at ss_hot absorbs.
+Runs: `signoff sim signoff/elkwave.toml loop --corner tt --samples 0` under `/usr/bin/time` on commits 9b03552 and 7f16df0, side by side, with the four agreement runs on the machine; currents from `scripts/ota1_currents.tcl`; settling as above. The loop runs lose a fifth of their time, not the third that the instance count promises, so the other cells' devices and the clock edges set much of the rest.
+
+### Failure: clocked common mode lower with 8 um fingers
+
+With 8 um fingers OTA1's clocked output common mode, integrating and holding, sits -29.9 and -53.4 mV from vcmo at tt, -44.7 and -63.4 at ss_hot, -31.6 and -47.3 at ss_cold and -17.6 and -45.3 at ff_cold, about 20 mV lower than in the first redraw (-8.4 and -29.0 at tt), and the DC gain is 54.28, 51.50, 54.99 and 56.86 dB against 54.38, 51.91, 55.14 and 57.00 (int1_loop_gain in the first CI run of commit 7f16df0 and the CI run of commit c4c946b). In the currents deck the sinks carry 1.4 uA more and the CMFB pair as much less, so the CM loop holds cmc lower. Trimming the sinks to 130.9 um (150.5 uA, CMFB pair 14.6 uA) won back only 11 mV (-18.7 and -41.4 mV at tt, -32.8 and -50.9 at ss_hot), sped settling at tt and ss_cold (9.76 and 11.30 ns) but slowed it at ss_hot to 12.03 ns, over the 12 ns row (`signoff sim` of int1_loop_gain and int1_settle on a copy of commit b62e9b2 with the trim). The sinks stay at 132 um, and the offset stays in the pending list as int1_cmfb_offset; the rest of it, and why a lower common mode settles faster at ss_hot, were not traced.
+
+### Failure: the noise deck's operating point with 8 um fingers
+
+In the first CI run of commit 7f16df0 the model bench's copy of the noise deck, which runs at the corner's own temperature with int1's schematic sub-blocks, found no operating point at ff_cold (-40 C). gmin and source stepping failed in each of its 14 analyses, and ngspice's transient fallback then stopped on a timestep too small under trap, so every noise analysis was aborted and the model bench gave no figure at ff_cold. At tt (27 C) the same fallback succeeded, but took 20 minutes of CPU for the 14 operating points. The standalone noise deck at 85 C converged directly at tt, ss_hot and ss_cold and by the fallback at ff_cold. With the previous finger counts the fallback at ff_cold found its point, with int1's common mode 151 mV off vcmo against 177 mV with 8 um fingers, so the deck sat on the edge before. The deck now integrates its fallback with gear: the model's copy gave its figures at ff_cold (62.9 uV) and tt (64.1 uV) in about 2 minutes of CPU each. The first `op` of the copy at ff_cold still takes the fallback, with the virtual grounds 0.13 V above vcmi and int1's outputs 100 mV apart, as about 0.13 nA into each virtual ground through its 1 GOhm closure would give; what carries that current was not traced, and bench_operating_points stays pending with this.
 
 ### Failure: settling slowed by the layout's own coupling
 
@@ -849,3 +872,6 @@ Clean-clone runs with the redrawn int1 and the decks with direct operating point
 - Commit a2c1003, started beside the last crossings runs. `signoff/int1.toml` ended in SIGNOFF PASS (its spec check 1,240 s with the 971 ns settling deck). The loop at tt, ss_hot and ss_cold and the tt samples 1 to 4 counted 192 ones each (0.904, 0.728 and 0.664 mW; samples 0.845 to 0.921 mW), each in 34 to 38 minutes of wall time with twelve simulations on the eight cores, but the loop at ff_cold stopped on a timestep too small at clk (see Whole loop), so the run was stopped after 44 minutes.
 - Commit 51b6dd0, with 20 fF on the clock pin. The loop at ff_cold ran past the failing edge, but tt sample 2 stopped the same way, and the run was stopped after 19 minutes.
 - int1_loop_gain now runs 64 clocked cycles and int1_settle 971 ns, about 13 and 7 minutes of CPU a corner at tt against 8 and 2 before, which adds about 20 minutes of CPU over four corners to the settling runs of each configuration and about 20 to the loop-gain runs.
+- Commit c4c946b, with the loop deck's 1 GOhm shunts. `signoff/int1.toml` ended in SIGNOFF PASS, and every loop, start-up, settling, loop-gain, noise and model run met its rows or failed only pending ones (figures in the pending list of that commit). Each loop run took about 25 minutes of CPU and 34 to 38 minutes of wall time of its 45-minute time-out. The run was stopped after 69 minutes, with the four agreement runs and the faults check still to run. The CI run of record for commit 9b03552, which differs from c4c946b only in documents and the pending list, exited 2 after 6,064 s (101 minutes); the part of its output that could be read held the tests' counts and the pending list, not the check that failed. `signoff sim signoff/elkwave.toml agreement` at every corner on commit 9b03552 then met every agreement row except the pending agreement_x2_difference: the ones density agreed (delta 0), the first differing decision came at cycles 14, 26, 14 and 23, the held x1 differed by at most 1.21, 1.92, 1.18 and 1.93 % and the held x2 by 4.26, 9.65, 7.73 and 11.32 % (tt, ss_hot, ss_cold, ff_cold). A loop run over its time-out on a slower machine would explain the failure, but that was not confirmed.
+- Commit 7f16df0, int1 with 8 um fingers (Integrator 1 layout). Each loop run took 17.5 to 18 minutes of wall time with eight runs on the machine, so the ninth, tt sample 5, started 18 minutes in. int1_loop_gain took 13.4 to 14.5 minutes a corner, int1_settle 3.4 to 3.8 and start-up under 15. The model bench's noise copy found no operating point at ff_cold and took 20 minutes at tt (Integrator 1 layout, Failure: the noise deck's operating point with 8 um fingers), so the run was stopped after 64 minutes, with the agreement runs on their noise copies.
+- Commit b62e9b2, with the noise deck's fallback under gear. `bash .ci/run` on a clean clone, 8 cores, empty HOME, no other job on the machine, exited 0 after 76 minutes of wall time (4,573 s). `signoff/elkwave.toml` ended in SIGNOFF OPEN: its spec check took 67 minutes (4,014 s) and failed only the pending rows int1_dc_gain, input_noise, sndr (an error, as before) and agreement_x2_difference; the faults check took 8 minutes (505 s) and caught the comparator and decimator faults, and the bias fault stopped the model bench on an unphysical fit at every corner (pending). `signoff/int1.toml` ended in SIGNOFF PASS. Each loop run took 17.5 to 18 minutes, tt sample 5 started 18 minutes in, int1_loop_gain took 15 to 16 minutes a corner, start-up 11 to 12, the model bench 6 to 10 and the agreement bench 21 to 23 minutes, starting 42 to 44 minutes in, so for the last 25 minutes of the spec check at most four runs were left. The test scripts passed (spectrum 29, plots 14, blocks 19). Every figure of the datasheet that names this run comes from it.
