@@ -428,6 +428,10 @@ With 8 um fingers OTA1's clocked output common mode, integrating and holding, si
 
 In the first CI run of commit 7f16df0 the model bench's copy of the noise deck, which runs at the corner's own temperature with int1's schematic sub-blocks, found no operating point at ff_cold (-40 C). gmin and source stepping failed in each of its 14 analyses, and ngspice's transient fallback then stopped on a timestep too small under trap, so every noise analysis was aborted and the model bench gave no figure at ff_cold. At tt (27 C) the same fallback succeeded, but took 20 minutes of CPU for the 14 operating points. The standalone noise deck at 85 C converged directly at tt, ss_hot and ss_cold and by the fallback at ff_cold. With the previous finger counts the fallback at ff_cold found its point, with int1's common mode 151 mV off vcmo against 177 mV with 8 um fingers, so the deck sat on the edge before. The deck now integrates its fallback with gear: the model's copy gave its figures at ff_cold (62.9 uV) and tt (64.1 uV) in about 2 minutes of CPU each. The first `op` of the copy at ff_cold still takes the fallback, with the virtual grounds 0.13 V above vcmi and int1's outputs 100 mV apart, as about 0.13 nA into each virtual ground through its 1 GOhm closure would give; what carries that current was not traced, and bench_operating_points stays pending with this.
 
+### Failure: int1_settle's operating point at ff_cold with 8 um fingers
+
+With 8 um fingers int1_settle's operating point at ff_cold again comes from ngspice's transient fallback (its 30 reset cycles make the start matter little: 0.011 ns at tt between two starts). On a copy of the deck, `.ic` on int1's own CMFB refresh plates under their extracted names (xcm_rtp and so on) let it converge directly. The schematic names them xcm.rtp, so the deck would need both, and ngspice warns "IC on non-existent node" of the absent pair, which signoff counts as a failed run (`signoff sim signoff/int1.toml int1_settle --corner ff_cold`). The deck keeps no such `.ic`, and bench_operating_points stays pending.
+
 ### Failure: settling slowed by the layout's own coupling
 
 In the first layout neighbouring tracks and trunks gave 114 fF between x1p and x1n and 385 fF in all on x1p, and on the first-cut cell the row missed at ss_hot and ss_cold (11.21, 13.59, 12.06 and 7.47 ns). Sensitive nets now get an empty track on each side, the p and n groups are kept apart, and their trunks are nearest the devices. On the redesigned OTA1 the first layout still gave 12.67 ns at tt and 13.36 ns at ss_hot. Moving the array beside the rows, sharing bars across the segments of one device and keeping the trunk order apart from the channel order brought it to the figures above.
