@@ -879,3 +879,4 @@ Clean-clone runs with the redrawn int1 and the decks with direct operating point
 - Commit c4c946b, with the loop deck's 1 GOhm shunts. `signoff/int1.toml` ended in SIGNOFF PASS, and every loop, start-up, settling, loop-gain, noise and model run met its rows or failed only pending ones (figures in the pending list of that commit). Each loop run took about 25 minutes of CPU and 34 to 38 minutes of wall time of its 45-minute time-out. The run was stopped after 69 minutes, with the four agreement runs and the faults check still to run. The CI run of record for commit 9b03552, which differs from c4c946b only in documents and the pending list, exited 2 after 6,064 s (101 minutes); the part of its output that could be read held the tests' counts and the pending list, not the check that failed. `signoff sim signoff/elkwave.toml agreement` at every corner on commit 9b03552 then met every agreement row except the pending agreement_x2_difference: the ones density agreed (delta 0), the first differing decision came at cycles 14, 26, 14 and 23, the held x1 differed by at most 1.21, 1.92, 1.18 and 1.93 % and the held x2 by 4.26, 9.65, 7.73 and 11.32 % (tt, ss_hot, ss_cold, ff_cold). A loop run over its time-out on a slower machine would explain the failure, but that was not confirmed.
 - Commit 7f16df0, int1 with 8 um fingers (Integrator 1 layout). Each loop run took 17.5 to 18 minutes of wall time with eight runs on the machine, so the ninth, tt sample 5, started 18 minutes in. int1_loop_gain took 13.4 to 14.5 minutes a corner, int1_settle 3.4 to 3.8 and start-up under 15. The model bench's noise copy found no operating point at ff_cold and took 20 minutes at tt (Integrator 1 layout, Failure: the noise deck's operating point with 8 um fingers), so the run was stopped after 64 minutes, with the agreement runs on their noise copies.
 - Commit b62e9b2, with the noise deck's fallback under gear. `bash .ci/run` on a clean clone, 8 cores, empty HOME, no other job on the machine, exited 0 after 76 minutes of wall time (4,573 s). `signoff/elkwave.toml` ended in SIGNOFF OPEN: its spec check took 67 minutes (4,014 s) and failed only the pending rows int1_dc_gain, input_noise, sndr (an error, as before) and agreement_x2_difference; the faults check took 8 minutes (505 s) and caught the comparator and decimator faults, and the bias fault stopped the model bench on an unphysical fit at every corner (pending). `signoff/int1.toml` ended in SIGNOFF PASS. Each loop run took 17.5 to 18 minutes, tt sample 5 started 18 minutes in, int1_loop_gain took 15 to 16 minutes a corner, start-up 11 to 12, the model bench 6 to 10 and the agreement bench 21 to 23 minutes, starting 42 to 44 minutes in, so for the last 25 minutes of the spec check at most four runs were left. The test scripts passed (spectrum 29, plots 14, blocks 19). Every figure of the datasheet that names this run comes from it.
+- Commit 4e69555, after only documents and the pending list had changed, under the same conditions: exit 0 after 64 minutes (3,843 s), with a spec check of 57 minutes (3,408 s) and a faults check of 7 (393 s), the same verdicts and the same failing rows.
