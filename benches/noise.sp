@@ -14,9 +14,10 @@ Elkwave input noise, 0 to 500 kHz: sampled-data estimate from .noise of each pha
 * SOLVER
 * Plates that only capacitors and off switches touch need a DC path. The shunt makes no noise in .noise.
 * Where gmin and source stepping fail, ngspice takes the operating point from a transient, which
-* integrates with gear. With int1's 8 um fingers, under trap, that transient stopped on a timestep too
-* small in every analysis at ff_cold (-40 C), and the deck's 14 operating points took 20 minutes of
-* CPU at tt (27 C), against 2 minutes for the whole deck under gear.
+* integrates with gear. With int1's 8 um fingers, under trap, the model bench's copy of this deck (at
+* each corner's own temperature) stopped on a timestep too small in every analysis at ff_cold (-40 C),
+* and its 14 operating points took 20 minutes of CPU at tt (27 C), against 2 minutes for that whole
+* copy under gear.
 .option rshunt=1e12 method=gear
 
 * SUPPLY AND BIAS
