@@ -53,7 +53,7 @@ Sources: "extracted" is the whole modulator on transistors with integrator 1 ext
 | Input noise, 0 to 500 kHz at 85 C (uVrms) | at most 60 | 70.3 | 65.4 | 65.4 | 67.9 | schematic estimate from .noise, misses; ff_cold from ngspice's transient fallback |
 | Comparator resolve time, 1 mV (ns) | at most 5 | 0.788 | 1.352 | 1.616 | 0.502 | schematic |
 | SNDR at -6 dBFS, 0 to 500 kHz (dB) | at least 60 | 55.21 | 55.27 | 54.98 | 54.96 | model, misses |
-| SFDR at -6 dBFS (dB) | at least 70 | 75.97 | 76.52 | 74.03 | 76.09 | model |
+| SFDR at -6 dBFS, 30.6 kHz tone (dB) | at least 70 | 75.97 | 76.52 | 74.03 | 76.09 | model |
 | HD2 and HD3 at -6 dBFS (dBc) | | -96.6, -86.2 | -83.3, -77.5 | -84.1, -83.8 | -89.1, -85.9 | model |
 | Peak SNDR (dB) | stretch, 66 | 57.16 | 57.26 | 56.99 | 56.85 | model |
 | Dynamic range (dB) | stretch, 68 | 62.72 | 62.68 | 62.88 | 62.67 | model |
