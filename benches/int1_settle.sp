@@ -71,7 +71,7 @@ rrefn refns refn 50
 
 * BIAS
 ibias vdd ibias 10u
-ribias vdd ibias 1meg
+ribias vdd ibias 10meg                ; source resistance, so the pin takes 10 uA within 1 %
 xbias vdd vss ibias vbn vbnc vbp vbpc vcmi vcmo bias_gen
 
 xdut vdd vss inp inn refp refn x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb p2y p2yb p2n p2nb rsts rstsb

@@ -24,7 +24,7 @@ vgnd vss 0 0
 * Every copy has its own, so an injection in one copy cannot reach another.
 .subckt bench_bias vdd vss vbn vbnc vbp vbpc vcmi vcmo refp refn
 ibias vdd ibias 10u
-ribias vdd ibias 1meg
+ribias vdd ibias 10meg                ; source resistance, so the pin takes 10 uA within 1 %
 xgen vdd vss ibias vbn vbnc vbp vbpc vcmi vcmo bias_gen
 
 cw_vbn vbn vss 40f

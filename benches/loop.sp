@@ -40,7 +40,7 @@ rrefn refns refn 50
 * BIAS
 * drawn from the same supply, so its power is counted
 iibias vdd ibias 10u
-ribias vdd ibias 1meg
+ribias vdd ibias 10meg                ; source resistance, so the pin takes 10 uA within 1 %
 
 * DEVICE UNDER TEST
 xdut vdd vss clk rst inp inn refp refn ibias dout elkwave

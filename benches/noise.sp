@@ -23,7 +23,7 @@ Elkwave input noise, 0 to 500 kHz: sampled-data estimate from .noise of each pha
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 iibias vdd ibias 10u
-ribias vdd ibias 1meg
+ribias vdd ibias 10meg                ; source resistance, so the pin takes 10 uA within 1 %
 xbias vdd 0 ibias vbn vbnc vbp vbpc vcmi vcmo bias_gen
 cw_vbn vbn 0 40f
 cw_vbnc vbnc 0 40f

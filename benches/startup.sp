@@ -43,7 +43,7 @@ rrefn refns refn 50
 * The bias source ramps with the supply, as an off-chip reference on it would, so ibias is never
 * forced above the rail while the IP is unpowered.
 iibias vdd ibias pwl(0 0 0.1u 0 {0.1u+tramp} 10u)
-ribias vdd ibias 1meg
+ribias vdd ibias 10meg                ; source resistance, so the pin takes 10 uA within 1 %
 
 xdut vdd vss clk rst inp inn refp refn ibias dout elkwave
 cdout dout 0 32f

@@ -250,7 +250,7 @@ rrefn refns refn 50
 
 * BIAS
 iibias vdd ibias 10u
-ribias vdd ibias 1meg
+ribias vdd ibias 10meg                ; source resistance, so the pin takes 10 uA within 1 %
 xbias vdd vss ibias vbn vbnc vbp vbpc vcmi vcmo bias_gen
 "
     return $text
