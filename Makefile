@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 
 PYTHON_EXE ?= python3
 
-.PHONY: setup typical test sweep crossings layout clean
+.PHONY: setup typical test sweep crossings top-settle layout clean
 
 # PACKAGES
 setup:
@@ -92,6 +92,12 @@ crossings: setup
 		signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || status=1; \
 	done; \
 	exit $$status
+
+# INT1 SETTLING IN THE WHOLE MODULATOR
+# int1's steps from zero in the top level with the comparator's decision forced, at ss_hot,
+# outside CI, in about 25 minutes
+top-settle: setup layout
+	signoff sim sweeps/top_settle.toml top_settle --corner ss_hot --samples 0
 
 clean:
 	rm -rf build

@@ -19,8 +19,8 @@ xbpf vpl vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 xbpd vpl vpl vdd vdd sg13_lv_pmos w=24u l=2u ng=4
 
 * FOLDING SINKS
-xskp fp vbl vss vss sg13_lv_nmos w=132u l=3u ng=22            ; about 160 uA with the CMFB pair, 6 um fingers as xbnd
-xskn fn vbl vss vss sg13_lv_nmos w=132u l=3u ng=22
+xskp fp vbl vss vss sg13_lv_nmos w=144u l=3u ng=24            ; about 170 uA with the CMFB pair, 6 um fingers as xbnd
+xskn fn vbl vss vss sg13_lv_nmos w=144u l=3u ng=24
 xscp fp cmc vss vss sg13_lv_nmos w=12u l=2u ng=2              ; about 20 uA with cmc at vbn
 xscn fn cmc vss vss sg13_lv_nmos w=12u l=2u ng=2
 
@@ -29,8 +29,11 @@ xncp outp vbnc fp vss sg13_lv_nmos w=96u l=1u ng=12            ; 1 um, since 2 u
 xncn outn vbnc fn vss sg13_lv_nmos w=96u l=1u ng=12
 xpcp outp vbpc sp vdd sg13_lv_pmos w=64u l=1u ng=8            ; output resistance, PMOS side
 xpcn outn vbpc sn vdd sg13_lv_pmos w=64u l=1u ng=8
-xldp sp vpl vdd vdd sg13_lv_pmos w=108u l=2u ng=18             ; about 60 uA, 6 um fingers as xbpd
-xldn sn vpl vdd vdd sg13_lv_pmos w=108u l=2u ng=18
+* While the input pair steers the whole tail into one folding node, that side's cascode is off and
+* its output rises on the load current alone, so the loads set the slewing at ss_hot. 6 um fingers
+* as xbpd.
+xldp sp vpl vdd vdd sg13_lv_pmos w=132u l=2u ng=22             ; about 70 uA
+xldn sn vpl vdd vdd sg13_lv_pmos w=132u l=2u ng=22
 .ends int1_ota
 
 .subckt int1_branch vdd vss in bot top vg refp refn p1 p1b p1e p2e refpsel refnsel vcmi
