@@ -6,7 +6,7 @@
 * and simulate. Every pair has an even count, so ABBA rows put both centroids on the row's centre.
 
 * INPUT PAIR
-xtail tail vbp vdd vdd sg13_lv_pmos w=128u l=0.5u ng=64       ; 16 units, about 200 uA
+xtail tail vbp vdd vdd sg13_lv_pmos w=136u l=0.5u ng=68       ; 17 units, about 210 uA
 xinp fp gp tail tail sg13_lv_pmos w=128u l=0.5u ng=16          ; 64 um2 each for flicker, gm about 1.5 mS
 xinn fn gn tail tail sg13_lv_pmos w=128u l=0.5u ng=16
 
@@ -19,9 +19,12 @@ xbpf vpl vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 xbpd vpl vpl vdd vdd sg13_lv_pmos w=24u l=2u ng=4
 
 * FOLDING SINKS
-xskp fp vbl vss vss sg13_lv_nmos w=144u l=3u ng=24            ; about 170 uA with the CMFB pair, 6 um fingers as xbnd
+* The sinks take half the tail and the load less the CMFB pair's current with cmc at vbn, so the
+* clocked output common mode sits near vcmo. Far from it, one side's cascode loses its headroom
+* at ss_hot and the common mode at the end of phase 2 moves with each step.
+xskp fp vbl vss vss sg13_lv_nmos w=144u l=3u ng=24            ; about 155 uA, 6 um fingers as xbnd
 xskn fn vbl vss vss sg13_lv_nmos w=144u l=3u ng=24
-xscp fp cmc vss vss sg13_lv_nmos w=12u l=2u ng=2              ; about 20 uA with cmc at vbn
+xscp fp cmc vss vss sg13_lv_nmos w=12u l=2u ng=2              ; about 18 uA with cmc at vbn
 xscn fn cmc vss vss sg13_lv_nmos w=12u l=2u ng=2
 
 * CASCODES AND LOADS
