@@ -222,3 +222,8 @@ This review read the drawn integrator, the model, the measurement and the decima
      - minor
      - The bench prints both, and each has a row.
      - Done: ``benches/decimator_flow.tcl`` prints antenna_violations and unconstrained_endpoints at the slow and fast corners (rows decimator_antenna, decimator_unconstrained_slow and decimator_unconstrained_fast). Without din's input delays the timing script found one unconstrained endpoint.
+   * - R37
+     - Benches fed ibias 10.74 uA at ss_hot. At the datasheet's 10 uA, int1 settled in 12.31 ns.
+     - blocks int1_settling
+     - 10 MOhm source resistance. OTA1's tail, loads and sinks carry more current.
+     - Done: ``int1_settle`` at every corner, ``top_settle`` (design notes).

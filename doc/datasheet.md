@@ -98,12 +98,12 @@ The plots are made by `scripts/plots.tcl` (`make plots`) from files that `script
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| int1 | 87,453 | drawn (382.6 x 228.6 um) |
-| int2 | 45,724 | estimate |
-| clock_gen | 12,987 | estimate |
-| bias_gen | 5,025 | estimate |
-| comparator | 722 | estimate |
+| int1 | 90,544 | drawn (396.1 x 228.6 um) |
+| int2 | 45,848 | estimate |
+| clock_gen | 13,023 | estimate |
+| bias_gen | 5,038 | estimate |
+| comparator | 724 | estimate |
 | sinc3_decimator | 14,659 | standard cells in the routed flow (48,609 um2 die) |
-| Total | about 166,600 | |
+| Total | about 169,800 | |
 
-The estimates come from `tclsh scripts/area.tcl 87453`, which sums each block's device areas and scales them by int1's ratio of drawn area to device area (12.8, with the redraw's straps, trunks, dummies and ring, so the estimates are pessimistic). Block-to-block routing is not included.
+The estimates come from `tclsh scripts/area.tcl 90544`, which sums each block's device areas and scales them by int1's ratio of drawn area to device area (12.9, with the redraw's straps, trunks, dummies and ring, so the estimates are pessimistic). Block-to-block routing is not included.

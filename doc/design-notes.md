@@ -149,7 +149,7 @@ A long diode one overdrive above a unit cascode set vbnc at 0.843 V at ss_hot, w
 
 ## Integrator 1
 
-OTA1 is a PMOS-input folded cascode. The input pair is 128u/0.5u a side on a 16-unit tail (about 200 uA), the sinks are 132u/3u on a local 3 um diode with a 12u/2u pair a side on the CMFB island, the loads are 108u/2u on a local 2 um diode, and the cascodes are 1 um long (NMOS 96u, PMOS 64u). The long sinks and loads can't mirror bias_gen's 0.5 um units, so each gets a diode of its own length fed by one unit. The input switches are 12u/0.3u transmission gates, the top plate goes to vcmi through an NMOS 4u/0.3u on p1e, the virtual-ground switch is an NMOS 20u/0.13u on p2e, and the DAC uses a PMOS 60u/0.13u to refp and an NMOS 20u/0.13u to refn. The sampling capacitors have their MIM top plate on the virtual-ground side. Reset shorts gp to gn and x1p to x1n and ties the inputs to vcmi, so CI keeps a common-mode charge of vcmo - vcmi.
+OTA1 is a PMOS-input folded cascode. The input pair is 128u/0.5u a side on a 16-unit tail (about 200 uA), the sinks are 144u/3u on a local 3 um diode with a 12u/2u pair a side on the CMFB island, the loads are 132u/2u on a local 2 um diode, and the cascodes are 1 um long (NMOS 96u, PMOS 64u). The long sinks and loads can't mirror bias_gen's 0.5 um units, so each gets a diode of its own length fed by one unit. The input switches are 12u/0.3u transmission gates, the top plate goes to vcmi through an NMOS 4u/0.3u on p1e, the virtual-ground switch is an NMOS 20u/0.13u on p2e, and the DAC uses a PMOS 60u/0.13u to refp and an NMOS 20u/0.13u to refn. The sampling capacitors have their MIM top plate on the virtual-ground side. Reset shorts gp to gn and x1p to x1n and ties the inputs to vcmi, so CI keeps a common-mode charge of vcmo - vcmi.
 
 The cell is split into sub-blocks (int1_ota, int1_branch, int1_cs, int1_ci, int1_cmfb, int1_reset), which the loop-gain, settling and noise benches instantiate, so a size change reaches every bench. Moving the sinks from 136u to 132u moved the loop-gain bench's clocked output common mode at tt from -52.3 to -22.6 mV, which shows it.
 
@@ -354,6 +354,36 @@ signoff noted that the operating points of int1_loop_gain, int1_settle and noise
 - The noise deck's comparator had rsts low, so its R-S latch had two stable DC states, although the deck's comment said it was in reset. It is now held in reset. Its operating point converges directly at tt and by source stepping at ss_hot and ss_cold, but still only by the fallback at ff_cold, where int1's common mode sits 241 mV off vcmo.
 
 The earlier settling and noise figures came from states that the decks never reached properly. At tt the settling went from 9.538 to 9.190 ns and the input noise from 67.15 to 70.10 uV (int1's common mode in the noise deck moved from -171 to -35 mV off vcmo), and the previous layout then read 12.007 ns at ss_hot, 7 ps over the row. The DC gain moved by 0.01 dB. Runs: `signoff sim signoff/elkwave.toml BENCH --corner C --samples 0` on the previous layout, before and after.
+
+### Failure: settling at ss_hot rested on the benches' bias
+
+Every bench fed ibias from 10 uA with 1 MOhm to vdd, so the pin took 10 uA plus (vdd - V(ibias)) / 1 MOhm, 10.74 uA at ss_hot with the pin at 0.34 V, and every OTA current rose with it. The benches now have 10 MOhm across the source, so the pin takes 10.07 uA, as the datasheet states. The previous cell then settled in 12.23 and 12.31 ns at ss_hot (int1_settle, extracted, both step polarities), against 11.80 and 11.85 ns with 1 MOhm, and the whole modulator with the comparator's decision forced (`benches/top_settle.sp`, below) took 12.16 and 12.48 ns.
+
+At the start of phase 2 the virtual grounds step by about 0.2 V a side and the output first moves the wrong way through CI1, to -0.24 V differential extracted, so the OTA slews about 0.57 V differential. The input pair steers the whole tail into one folding node, more than that side's sink takes, so that side's NMOS cascode turns off (its folding node rises from 0.31 to 0.51 V) and its output rises on the load current alone, for about 6 ns at ss_hot. A larger tail alone speeds only the side that falls and the linear tail (cuts 1 and 2), and more load current speeds the side that rises. The tail now has 17 units in place of 16, the loads 22 fingers in place of 18 and the sinks 24 in place of 22, about 211, 68 and 156 uA at tt.
+
+The balance between the sinks and the loads also sets the current that the CMFB pair must carry, and with it cmc and the clocked output common mode. Where the common mode sits far from vcmo (cuts 9 and 10), one side's cascode runs out of headroom at ss_hot and x1's common mode at the end of phase 2 moves with each step. Cut 10 was the first to land (commit f595bb9), and in its CI run the start-up bench at ss_hot read 3.75 us against 2 us, because x1's common mode at the end of phase 2 moved over 24.9 mV from cycle to cycle and one sample fell 20.4 mV from the last. In the present cell the sinks leave the CMFB pair about 18 uA, its current with cmc at vbn.
+
+| Cut | Change | int1_settle (ns) | Top level (ns) | DC gain (dB) | Clocked CM, integrating and holding (mV) | x1 CM spread (mV) |
+|---|---|---|---|---|---|---|
+| 0 | previous cell | 12.31 | 12.48 | 51.70 | -47.3, -66.1 | 20.4 |
+| 1 | tail 18 units, sinks 24 | 12.22 | | | | |
+| 2 | tail 20 units, sinks 26 | 11.95 | | | | |
+| 3 | tail 14 units, loads 22 | 12.34 | | | | |
+| 4 | loads 20 | 11.73 | 12.06 | 51.99 | +0.7, -15.3 | 6.5 |
+| 5 | tail 17 units, loads 20, sinks 24 | 11.05 | | 51.38 | -50.9, -69.5 | |
+| 6 | tail 18 units, loads 22, sinks 26 | 9.78 | | 51.06 | -54.6, -72.9 | |
+| 7 | loads 22, sinks 24, NMOS cascodes 112 um | 11.05 | | 50.99 | -51.9, -70.9 | |
+| 8 | loads 24, sinks 24 | 10.85 | 12.05 | 51.36 | -0.6, -16.7 | 4.9 |
+| 9 | loads 22, sinks 22 | 9.76 | 11.92 | 51.86 | +38.4, +26.2 | 20.5 |
+| 10 | loads 22, sinks 24 | 10.66 | 11.66 | 51.16 | -48.1, -67.1 | 24.9 |
+| 11 | tail 17 units, loads 22, sinks 24 (this cell) | 10.64 | 11.35 | 51.70 | -2.6, -18.4 | 7.1 |
+| 12 | tail 18 units, loads 24, sinks 26 | 9.61 | 10.77 | 51.41 | -6.0, -21.7 | 10.8 |
+
+Runs, all at ss_hot with 10 uA into ibias and int1 extracted: `signoff sim signoff/elkwave.toml int1_settle --corner ss_hot --samples 0` and the same for int1_loop_gain, on copies of the tree with each cut and its layout drawn by `make layout`, and `signoff sim sweeps/top_settle.toml top_settle --corner ss_hot --samples 0` for the top level (`make top-settle`). The spread is the range of x1's common mode 1 ns before each rising clk edge over cycles 20 to 74, in a scratch copy of the start-up deck with a 0.2 us ramp, reset released at 0.4 us and a 2.4 us run, not committed. Cut 6 moves the clocked common mode 7.3 mV further from vcmo, more than a tenth of the pending int1_cmfb_offset, and cut 10 fails the start-up row, so both were left out. Cut 12 settles faster still, but takes about 22 uA more than cut 11 and 0.3 dB of gain at ss_hot.
+
+For the present cell (`signoff sim` of each bench on the same copy, before the CI run): the clocked common mode sits +6.7 and -13.7 mV from vcmo at tt, -2.6 and -18.4 at ss_hot, -5.5 and -18.5 at ss_cold and +12.8 and -11.7 at ff_cold, against -32.7 and -56.3 mV at tt and -47.3 and -66.1 mV at ss_hot with the previous cell at 10 uA. The DC gain is 54.10, 51.70, 54.62 and 56.58 dB (54.40, 51.70, 55.06 and 57.03 with the previous cell at 10 uA, so ss_cold, which met 55 dB once the bias was corrected, misses again). The input noise at 85 C is 70.12 uV at tt and 66.81 at ss_hot and ss_cold (69.95 and 65.15 before), and 75.64 uV at ff_cold against 68.57, both ff_cold figures from ngspice's transient fallback with int1's common mode 208 and 275 mV off vcmo (bench_operating_points). Start-up settles in 0.154 us at ss_hot and 0.435 us at tt.
+
+The top level measures the three steps from zero of the sequence 0, 1/3, 0, -1/3, 0, 1/3 V that a forced decision and an input moved between +0.5 and -0.5 V give, with reset released 1 us after a 0.1 us supply ramp, the clock and reset through the kit's sg13g2_buf_4 and sg13g2_buf_1, and every block on its own netlist. With the present cell the steps took 9.76, 11.35 and 9.39 ns, so the top level adds 0.7 ns to the bench's figure. With cut 10 the top level added 1.0 ns, and there vcmi sat about 70 mV low at the end of phase 1 and recovered through phase 2, and x1's common mode still rose by about 12 mV over the last 6 ns of phase 2 while x1 crept the last 1 to 2 mV to its final value. The bench holds int2's virtual grounds and outputs ideal (bench_ideal_next_stage in the pending list) and does not show this. Where the creep comes from was not traced.
 
 ## Integrator 1 layout
 
