@@ -31,7 +31,10 @@ typical: setup layout
 	signoff sim signoff/elkwave.toml loop --corner tt --samples 0
 
 # INT1 LAYOUT
-layout: build/layout/int1.gds
+# The benches of signoff/elkwave.toml simulate int1 as Magic extracts it, with its parallel
+# fingers merged into one instance each (scripts/merge_fingers.tcl); signoff/int1.toml simulates
+# Magic's netlist as it is, finger by finger.
+layout: build/layout/int1.gds build/layout/int1_merged.spice
 
 # The supply-drop figures take OTA1's device currents from a schematic run at tt.
 build/layout/ota1_currents.txt: scripts/ota1_currents.tcl model/blocks.tcl cells/int1.spice cells/bias_gen.spice
@@ -40,6 +43,10 @@ build/layout/ota1_currents.txt: scripts/ota1_currents.tcl model/blocks.tcl cells
 
 build/layout/int1.gds: layout/int1.py layout/netlist.py cells/int1.spice build/layout/ota1_currents.txt
 	$(PYTHON_EXE) layout/int1.py cells/int1.spice build/layout/ota1_currents.txt $@
+
+build/layout/int1_merged.spice: build/layout/int1.gds scripts/merge_fingers.tcl signoff/int1.toml
+	signoff extract signoff/int1.toml int1
+	tclsh scripts/merge_fingers.tcl build/extracted/int1.spice $@
 
 # SIGN-OFF OF EVERY CONFIGURATION
 # The whole circuit's configuration takes every core. The others are short and run beside it on
