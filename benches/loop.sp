@@ -8,11 +8,12 @@ elkwave loop: ones density and supply power for a 0.25 V differential DC input, 
 
 * SOLVER
 * Every node needs a DC path, or the operating point fails at ss_cold (only capacitors and off
-* switches touch the virtual grounds and the CMFB islands). The clock edges are breakpoints, so
-* the 0.5 ns step bound costs nothing at the switching instants. With the redrawn int1 and 1 TOhm
-* shunts, ff_cold and a tt mismatch sample stopped on a timestep too small at clk on the first
-* edges after reset; 1 GOhm shunts pass every corner and sample there.
-.option rshunt=1e9
+* switches touch the virtual grounds and the CMFB islands); 1 GOhm shunts. The clock edges are
+* breakpoints, so the 0.5 ns step bound costs nothing at the switching instants. Under trap the
+* 50 Ohm clock source and the pin's 20 fF (1 ps) ring from step to step, and on the first edges
+* after reset the step then fell to nothing at clk in one run or another (a corner or a mismatch
+* sample, moved by any change of netlist or option); gear damps that mode.
+.option rshunt=1e9 method=gear
 
 * SUPPLY
 vdd vdd 0 {vdd}

@@ -295,8 +295,10 @@ proc blocks::block_deck {plan} {
     set text [deck_head "Elkwave model parameters: int1, int2 and the comparator stepped in their own clocked networks"]
     append text "
 * SOLVER
-* KLU, at a sixth less CPU time on the extracted int1
-.option rshunt=1e12 klu
+* KLU, at a sixth less CPU time on the extracted int1. Under trap the 50 Ohm sources into the
+* clock and reset pins ring from step to step, and the step fell to nothing at rst at ss_cold;
+* gear damps that mode.
+.option rshunt=1e12 klu method=gear
 
 .param period=[number $period]
 .param tclk=[number $tclk]
