@@ -36,32 +36,34 @@ The first valid word comes 33 clock cycles (1.03 us at 32 MHz) after the first r
 
 ## Performance
 
-Sources: "extracted" is the whole modulator on transistors with integrator 1 extracted from its layout and the other blocks as schematics; "schematic" is a bench of schematic sub-blocks; "model" is the real-number model with each corner's block parameters. Integrator 1 is the redrawn layout with fingers of about 8 um (design notes, Integrator 1 layout). Every figure in the table comes from the run of `make test` on a clean clone of commit b62e9b2 (design notes, CI run). Rows that miss stand in `signoff/pending` with their reasons.
+Sources: "extracted" is the whole modulator on transistors with integrator 1 extracted from its layout and the other blocks as schematics; "schematic" is a bench of schematic sub-blocks; "model" is the real-number model with each corner's block parameters. Integrator 1 is the layout with fingers of about 8 um of the present cell, 17 tail units, 24 sink and 22 load fingers a side (design notes, Integrator 1 layout). Every figure in the table comes from the run of `make test` on a clean clone of commit 231173c (design notes, CI run), with 10 uA into ibias and integrator 1's parallel fingers merged in its extracted netlist. Rows that miss stand in `signoff/pending` with their reasons.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | Ones density, 0.25 V DC, 256 cycles | 0.73 to 0.77 | 0.750 | 0.750 | 0.750 | 0.750 | extracted |
-| Ones density, five mismatch samples | 0.73 to 0.77 | 0.750 in every sample | | | | extracted |
-| Supply power (mW) | at most 1.5 at tt | 0.902 | 0.725 | 0.660 | 1.108 | extracted |
-| Start-up after the supply ramp (us) | at most 2 | 0.279 | 0.154 | 0.404 | 0.467 | extracted |
-| Latest dout edge after clk (ns) | at most 10 | 2.205 | 3.451 | 3.788 | 1.554 | extracted |
-| Earliest dout edge after clk (ns) | at least 1 | 2.019 | 3.099 | 3.132 | 1.379 | extracted |
-| int1 settling to 0.1 %, both polarities (ns) | at most 12 | 9.87 | 11.85 | 11.44 | 8.52 | extracted |
-| int1 DC gain (dB) | at least 55 | 54.28 | 51.50 | 54.99 | 56.86 | schematic at the extracted cell's clocked point, misses |
-| int1 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 67.7, 76.1, 95.1 | 69.0, 77.9, 95.3 | 70.1, 79.2, 95.1 | 66.6, 74.4, 95.7 | schematic |
-| int2 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 91.7, 70.8, 73.6 | 95.1, 72.2, 75.0 | 95.1, 72.2, 72.6 | 90.1, 68.3, 70.7 | schematic |
-| Input noise, 0 to 500 kHz at 85 C (uVrms) | at most 60 | 70.3 | 65.4 | 65.4 | 67.9 | schematic estimate from .noise, misses; ff_cold from ngspice's transient fallback |
+| Ones density, five mismatch samples | 0.73 to 0.77 | 0.750 once, 0.754 four times | | | | extracted |
+| Supply power (mW) | at most 1.5 at tt | 0.898 | 0.728 | 0.678 | 1.093 | extracted |
+| Start-up after the supply ramp (us) | at most 2 | 0.435 | 0.154 | 0.654 | 0.623 | extracted |
+| Latest dout edge after clk (ns) | at most 10 | 2.229 | 3.434 | 3.708 | 1.472 | extracted |
+| Earliest dout edge after clk (ns) | at least 1 | 2.000 | 3.056 | 3.089 | 1.392 | extracted |
+| int1 settling to 0.1 %, both polarities (ns) | at most 12 | 8.93 | 10.64 | 10.04 | 7.21 | extracted |
+| int1 DC gain (dB) | at least 55 | 54.10 | 51.69 | 54.61 | 56.58 | schematic at the extracted cell's clocked point, misses |
+| int1 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 68.7, 77.5, 96.4 | 69.8, 79.3, 96.3 | 70.9, 80.5, 96.6 | 67.6, 75.7, 97.0 | schematic |
+| int2 phase margin, integrating, holding, CM (degrees) | 60, 45, 45 | 91.7, 71.0, 73.7 | 95.0, 72.3, 75.0 | 95.2, 72.3, 72.7 | 90.2, 68.5, 70.9 | schematic |
+| Input noise, 0 to 500 kHz at 85 C (uVrms) | at most 60 | 70.1 | 66.8 | 66.8 | 75.6 | schematic estimate from .noise, misses; ff_cold from ngspice's transient fallback |
 | Comparator resolve time, 1 mV (ns) | at most 5 | 0.788 | 1.352 | 1.616 | 0.502 | schematic |
-| SNDR at -6 dBFS, 0 to 500 kHz (dB) | at least 60 | 55.21 | 55.27 | 54.98 | 54.96 | model, misses |
-| SFDR at -6 dBFS, 30.6 kHz tone (dB) | at least 70 | 75.97 | 76.52 | 74.03 | 76.09 | model |
-| HD2 and HD3 at -6 dBFS (dBc) | | -96.6, -86.2 | -83.3, -77.5 | -84.1, -83.8 | -89.1, -85.9 | model |
-| Peak SNDR (dB) | stretch, 66 | 57.16 | 57.26 | 56.99 | 56.85 | model |
-| Dynamic range (dB) | stretch, 68 | 62.72 | 62.68 | 62.88 | 62.67 | model |
-| Model against transistors, ones density at 0.2519 V | within 0.01 | 0 | 0 | 0 | 0 | model and extracted |
+| SNDR at -6 dBFS, 0 to 500 kHz (dB) | at least 60 | 54.95 | 55.25 | 54.64 | 54.67 | model, misses |
+| SFDR at -6 dBFS, 30.6 kHz tone (dB) | at least 70 | 75.15 | 75.82 | 75.65 | 74.88 | model |
+| HD2 and HD3 at -6 dBFS (dBc) | | -98.4, -90.4 | -88.1, -76.7 | -90.8, -87.6 | -85.8, -88.1 | model |
+| Peak SNDR (dB) | stretch, 66 | 57.47 | 57.03 | 56.84 | 56.85 | model |
+| Dynamic range (dB) | stretch, 68 | 62.83 | 62.71 | 62.90 | 62.84 | model |
+| Model against transistors, ones density at 0.2519 V | within 0.01 | 0 | 0.0039 | 0 | 0 | model and extracted |
 | Decimator words mismatched, unknown outputs, route violations, antenna violations, unconstrained endpoints | 0 | 0, 0, 0, 0, 0 | | | | RTL, routed flow |
 | Decimator setup and hold slack, slow and fast, 5 % derate (ns) | at least 0 | 9.629, 0.287 (slow); 9.849, 0.122 (fast) | | | | routed flow |
 
-The SNDR row is beyond this loop alone: the ideal difference equations give 55.20 dB at -6 dBFS and 56.5 dB at best, so the 60 dB row and the stretch rows need the 2-1 cascade. The tone is coherent on bin 251 (30.64 kHz) of 2^18 points under a Hann window. The SFDR row takes the largest in-band bin other than the tone, which at -6 dBFS is shaped noise between 441 and 489 kHz at every corner in the CI run of commit b62e9b2, not the third harmonic; HD2 and HD3 are listed beside it. The spectrum, SNDR-against-level and SFDR-against-tone figures below were made with the earlier model of commit 3eff9b3, which had no distortion.
+The settling row is taken in int1's own bench, with the next stage held ideal. In the whole modulator with the comparator's decision forced, int1's three steps from zero at ss_hot take 9.76, 11.35 and 9.39 ns (extracted int1, `make top-settle`, design notes, Integrator 1).
+
+The SNDR row is beyond this loop alone: the ideal difference equations give 55.20 dB at -6 dBFS and 56.5 dB at best, so the 60 dB row and the stretch rows need the 2-1 cascade. The tone is coherent on bin 251 (30.64 kHz) of 2^18 points under a Hann window. The SFDR row takes the largest in-band bin other than the tone, which at -6 dBFS is shaped noise between 468 and 490 kHz at every corner in the CI run of commit 231173c, not the third harmonic; HD2 and HD3 are listed beside it. The spectrum, SNDR-against-level and SFDR-against-tone figures below were made with the earlier model of commit 3eff9b3, which had no distortion.
 
 ## Curves
 
@@ -84,7 +86,7 @@ SFDR against tone frequency at -6 dBFS, model at tt. The row's test tone is the 
 | SFDR (dB) | 75.2 | 75.0 | 75.3 | 74.6 | 74.8 | 74.8 | 70.7 | 67.1 | 75.1 | 74.7 | 75.6 |
 | SNDR (dB) | 54.9 | 55.0 | 55.0 | 55.0 | 54.8 | 54.9 | 54.4 | 54.7 | 55.2 | 54.8 | 55.0 |
 
-Integrator 1 loop gain in both phases, at tt (AC copies of the schematic sub-blocks at the clocked operating point of the extracted cell):
+Integrator 1 loop gain in both phases, at tt (AC copies of the schematic sub-blocks at the clocked operating point of the extracted cell, CI run of commit 231173c):
 
 ![Integrator 1 loop gain](datasheet_int1_loop_gain.png)
 

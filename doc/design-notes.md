@@ -149,22 +149,22 @@ A long diode one overdrive above a unit cascode set vbnc at 0.843 V at ss_hot, w
 
 ## Integrator 1
 
-OTA1 is a PMOS-input folded cascode. The input pair is 128u/0.5u a side on a 16-unit tail (about 200 uA), the sinks are 144u/3u on a local 3 um diode with a 12u/2u pair a side on the CMFB island, the loads are 132u/2u on a local 2 um diode, and the cascodes are 1 um long (NMOS 96u, PMOS 64u). The long sinks and loads can't mirror bias_gen's 0.5 um units, so each gets a diode of its own length fed by one unit. The input switches are 12u/0.3u transmission gates, the top plate goes to vcmi through an NMOS 4u/0.3u on p1e, the virtual-ground switch is an NMOS 20u/0.13u on p2e, and the DAC uses a PMOS 60u/0.13u to refp and an NMOS 20u/0.13u to refn. The sampling capacitors have their MIM top plate on the virtual-ground side. Reset shorts gp to gn and x1p to x1n and ties the inputs to vcmi, so CI keeps a common-mode charge of vcmo - vcmi.
+OTA1 is a PMOS-input folded cascode. The input pair is 128u/0.5u a side on a 17-unit tail (about 210 uA), the sinks are 144u/3u on a local 3 um diode with a 12u/2u pair a side on the CMFB island, the loads are 132u/2u on a local 2 um diode, and the cascodes are 1 um long (NMOS 96u, PMOS 64u). The long sinks and loads can't mirror bias_gen's 0.5 um units, so each gets a diode of its own length fed by one unit. The input switches are 12u/0.3u transmission gates, the top plate goes to vcmi through an NMOS 4u/0.3u on p1e, the virtual-ground switch is an NMOS 20u/0.13u on p2e, and the DAC uses a PMOS 60u/0.13u to refp and an NMOS 20u/0.13u to refn. The sampling capacitors have their MIM top plate on the virtual-ground side. Reset shorts gp to gn and x1p to x1n and ties the inputs to vcmi, so CI keeps a common-mode charge of vcmo - vcmi.
 
 The cell is split into sub-blocks (int1_ota, int1_branch, int1_cs, int1_ci, int1_cmfb, int1_reset), which the loop-gain, settling and noise benches instantiate, so a size change reaches every bench. Moving the sinks from 136u to 132u moved the loop-gain bench's clocked output common mode at tt from -52.3 to -22.6 mV, which shows it.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Settling, worse of a +0.33 V and a -0.33 V step, extracted (ns) | at most 12 | 9.54 | 11.89 | 10.97 | 8.67 |
-| DC gain (dB) | at least 55 | 54.42 | 51.24 | 55.19 | 57.02 |
-| Phase margin, integrating (degrees) | at least 60 | 67.9 | 69.2 | 70.3 | 66.7 |
-| Phase margin, holding (degrees) | at least 45 | 76.1 | 79.8 | 79.6 | 74.3 |
-| CM phase margin, worse phase (degrees) | at least 45 | 96.6 | 91.9 | 95.2 | 97.0 |
-| Clocked output CM less vcmo, integrating and holding, extracted (mV) | | -16.0, -45.4 | 37.3, 34.0 | -6.6, -20.1 | -3.1, -35.8 |
-| Least Vds less Vdsat (mV) | | 85 | 49 | 68 | 94 |
-| OTA1 current (uA) | 400 budget | 354 | 325 | 287 | 393 |
+| Settling, worse of a +0.33 V and a -0.33 V step, extracted (ns) | at most 12 | 8.93 | 10.64 | 10.04 | 7.21 |
+| DC gain (dB) | at least 55 | 54.10 | 51.69 | 54.61 | 56.58 |
+| Phase margin, integrating (degrees) | at least 60 | 68.7 | 69.8 | 70.9 | 67.6 |
+| Phase margin, holding (degrees) | at least 45 | 77.5 | 79.3 | 80.5 | 75.7 |
+| CM phase margin, worse phase (degrees) | at least 45 | 96.4 | 96.3 | 96.6 | 97.0 |
+| Clocked output CM less vcmo, integrating and holding, extracted (mV) | | +5.7, -14.8 | -3.9, -19.9 | -6.4, -19.6 | +12.1, -12.6 |
+| Least Vds less Vdsat (mV), the loads | | 63 | 51 | 53 | 73 |
+| OTA1 current (uA) | 400 budget | 370 | 337 | 309 | 406 |
 
-Runs: settling from the CI run of this tree with int1 extracted (the schematic gives 7.59 ns at tt), the rest from `signoff sim signoff/elkwave.toml int1_loop_gain --corner CORNER --samples 0` on the final cell and deck. The bench's clocked copy is the listed cell int1, so it is extracted, while its AC copies are int1's schematic sub-blocks. The loop-gain bench closes the CMFB and CI at DC with sources through 1 MOhm, set from the same deck's clocked transient and then stepped until the DC common modes match the clocked ones (see the failure below), and prints no figure unless the DC output common modes are within 20 mV of the clocked ones and the inputs within 50 mV. It also prints Vds less Vdsat of every OTA1 device. The least headroom at ss_hot is the PMOS cascodes', because the clocked output common mode sits 37 mV above vcmo there.
+Runs: the CI run of commit 231173c (see CI run), int1 extracted with its fingers merged, 10 uA into ibias. The bench's clocked copy is the listed cell int1, so it is extracted, while its AC copies are int1's schematic sub-blocks. The loop-gain bench closes the CMFB and CI at DC with sources through 1 MOhm, set from the same deck's clocked transient and then stepped until the DC common modes match the clocked ones (see the failure below), and prints no figure unless the DC output common modes are within 20 mV of the clocked ones and the inputs within 50 mV. It also prints Vds less Vdsat of every OTA1 device; the least is the loads' at every corner.
 
 OTA1 alone, with its inputs held at AC, reads 78.4 nV/rtHz at 1 kHz and 5.0 nV/rtHz at 1 MHz at tt and 85 C, 9.4 uV over 1 Hz to 500 kHz (against 390 nV/rtHz and 45 uV before). This is a scratch run of int1_ota alone. The noise bench, which refers it through the phase-2 network, reads 18 uV of flicker (see Input noise).
 
@@ -195,7 +195,7 @@ The first cut gave 46.0, 33.2, 47.1 and 48.7 dB at tt, ss_hot, ss_cold and ff_co
 
 ### Failure: clocked common mode above vcmo
 
-The clocked output common mode sat 30 to 60 mV above vcmo, because the input common mode falls about 120 mV in phase 2, which lengthens the tail's Vds and adds about 9 uA through its output conductance. The sinks and the CMFB pair were rebalanced, which leaves -38 to +25 mV over the corners, still over the 20 mV aim (int1_cmfb_offset stays pending).
+The clocked output common mode sat 30 to 60 mV above vcmo, because the input common mode falls about 120 mV in phase 2, which lengthens the tail's Vds and adds about 9 uA through its output conductance. The sinks and the CMFB pair were rebalanced, which leaves -38 to +25 mV over the corners, still over the 20 mV aim then; the present cell holds it within 20 mV (Integrator 1 table).
 
 ### Failure: loop-gain closure and gate current
 
@@ -379,9 +379,9 @@ The balance between the sinks and the loads also sets the current that the CMFB 
 | 11 | tail 17 units, loads 22, sinks 24 (this cell) | 10.64 | 11.35 | 51.70 | -2.6, -18.4 | 7.1 |
 | 12 | tail 18 units, loads 24, sinks 26 | 9.61 | 10.77 | 51.41 | -6.0, -21.7 | 10.8 |
 
-Runs, all at ss_hot with 10 uA into ibias and int1 extracted: `signoff sim signoff/elkwave.toml int1_settle --corner ss_hot --samples 0` and the same for int1_loop_gain, on copies of the tree with each cut and its layout drawn by `make layout`, and `signoff sim sweeps/top_settle.toml top_settle --corner ss_hot --samples 0` for the top level (`make top-settle`). The spread is the range of x1's common mode 1 ns before each rising clk edge over cycles 20 to 74, in a scratch copy of the start-up deck with a 0.2 us ramp, reset released at 0.4 us and a 2.4 us run, not committed. Cut 6 moves the clocked common mode 7.3 mV further from vcmo, more than a tenth of the pending int1_cmfb_offset, and cut 10 fails the start-up row, so both were left out. Cut 12 settles faster still, but takes about 22 uA more than cut 11 and 0.3 dB of gain at ss_hot.
+Runs, all at ss_hot with 10 uA into ibias and int1 extracted: `signoff sim signoff/elkwave.toml int1_settle --corner ss_hot --samples 0` and the same for int1_loop_gain, on copies of the tree with each cut and its layout drawn by `make layout`, and `signoff sim sweeps/top_settle.toml top_settle --corner ss_hot --samples 0` for the top level (`make top-settle`). The spread is the range of x1's common mode 1 ns before each rising clk edge over cycles 20 to 74, in a scratch copy of the start-up deck with a 0.2 us ramp, reset released at 0.4 us and a 2.4 us run, not committed. Cut 6 moves the clocked common mode 7.3 mV further from vcmo, more than a tenth of the offset then pending as int1_cmfb_offset, and cut 10 fails the start-up row, so both were left out. Cut 12 settles faster still, but takes about 22 uA more than cut 11 and 0.3 dB of gain at ss_hot.
 
-For the present cell (`signoff sim` of each bench on the same copy, before the CI run): the clocked common mode sits +6.7 and -13.7 mV from vcmo at tt, -2.6 and -18.4 at ss_hot, -5.5 and -18.5 at ss_cold and +12.8 and -11.7 at ff_cold, against -32.7 and -56.3 mV at tt and -47.3 and -66.1 mV at ss_hot with the previous cell at 10 uA. The DC gain is 54.10, 51.70, 54.62 and 56.58 dB (54.40, 51.70, 55.06 and 57.03 with the previous cell at 10 uA, so ss_cold, which met 55 dB once the bias was corrected, misses again). The input noise at 85 C is 70.12 uV at tt and 66.81 at ss_hot and ss_cold (69.95 and 65.15 before), and 75.64 uV at ff_cold against 68.57, both ff_cold figures from ngspice's transient fallback with int1's common mode 208 and 275 mV off vcmo (bench_operating_points). Start-up settles in 0.154 us at ss_hot and 0.435 us at tt.
+For the present cell (`signoff sim` of each bench on the same copy, before the CI run): the clocked common mode sits +6.7 and -13.7 mV from vcmo at tt, -2.6 and -18.4 at ss_hot, -5.5 and -18.5 at ss_cold and +12.8 and -11.7 at ff_cold, against -32.7 and -56.3 mV at tt and -47.3 and -66.1 mV at ss_hot with the previous cell at 10 uA. The DC gain is 54.10, 51.70, 54.62 and 56.58 dB (54.40, 51.70, 55.06 and 57.03 with the previous cell at 10 uA, so ss_cold, which met 55 dB once the bias was corrected, misses again). The input noise at 85 C is 70.12 uV at tt and 66.81 at ss_hot and ss_cold (69.95 and 65.15 before), and 75.64 uV at ff_cold against 68.57, both ff_cold figures from ngspice's transient fallback with int1's common mode 208 and 275 mV off vcmo (bench_operating_points). Start-up settles in 0.154 us at ss_hot and 0.435 us at tt. The CI run of commit 231173c, with int1's fingers merged, repeated these figures within 1.5 mV, 0.01 dB, 0.01 uV and 0.001 us.
 
 The top level measures the three steps from zero of the sequence 0, 1/3, 0, -1/3, 0, 1/3 V that a forced decision and an input moved between +0.5 and -0.5 V give, with reset released 1 us after a 0.1 us supply ramp, the clock and reset through the kit's sg13g2_buf_4 and sg13g2_buf_1, and every block on its own netlist. With the present cell the steps took 9.76, 11.35 and 9.39 ns, so the top level adds 0.7 ns to the bench's figure. With cut 10 the top level added 1.0 ns, and there vcmi sat about 70 mV low at the end of phase 1 and recovered through phase 2, and x1's common mode still rose by about 12 mV over the last 6 ns of phase 2 while x1 crept the last 1 to 2 mV to its final value. The bench holds int2's virtual grounds and outputs ideal (bench_ideal_next_stage in the pending list) and does not show this. Where the creep comes from was not traced.
 
@@ -408,9 +408,9 @@ The script prints each matched group's centroid and the worst supply drop to eve
 | CI1 and Cs1 of both sides | (0.00, 0.00) | (0.00, 0.00) |
 | CMFB sense, refresh (pairs) | (-6.0, +16.15) and (+6.0, -16.15), (+6.0, +16.15) and (-6.0, -16.15) | the same |
 
-In the first redraw the CMFB pair's three fingers a side could not be split evenly, so its centroids sat 2.8 and 3.9 um off centre and the bias diodes beside the centre of rows whose pairs filled it. With 8 um fingers (below) every count is even and every centroid is on its centre. The worst supply drop is 0.44 mV (sinks, 152 uA each), 0.24 mV to the tail (212 uA) and 0.18 mV to the loads (0.49, 0.23 and 0.18 mV in the first redraw).
+In the first redraw the CMFB pair's three fingers a side could not be split evenly, so its centroids sat 2.8 and 3.9 um off centre and the bias diodes beside the centre of rows whose pairs filled it. With 8 um fingers (below) every count is even and every centroid is on its centre. The worst supply drop is 0.46 mV (sinks, 156 uA each), 0.24 mV to the tail (211 uA) and 0.19 mV to the loads (68 uA) in the present cell (0.49, 0.23 and 0.18 mV in the first redraw).
 
-The layout is 382.6 x 228.6 um (87,453 um2), with 291 MOS instances, one a finger (479.3 x 228.6 um and 428 instances in the first redraw, 420 in the previous layout). DRC in the kit's KLayout deck finds 0 errors (density and antenna rules are not run), LVS matches, and the planted layout fault is caught by LVS: `signoff run signoff/int1.toml -j 3` ended in SIGNOFF PASS on both drawings.
+The layout is 396.1 x 228.6 um (90,544 um2), with 307 MOS instances, one a finger (382.6 x 228.6 um and 291 instances before the present cell's larger tail, sinks and loads, 479.3 x 228.6 um and 428 instances in the first redraw, 420 in the previous layout). DRC in the kit's KLayout deck finds 0 errors (density and antenna rules are not run), LVS matches, and the planted layout fault is caught by LVS: `signoff run signoff/int1.toml -j 3` ended in SIGNOFF PASS on both drawings.
 
 | Settling, extracted (ns) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -419,22 +419,23 @@ The layout is 382.6 x 228.6 um (87,453 um2), with 291 MOS instances, one a finge
 | Redraw, earlier deck | at most 12 | 9.67 | 11.55 | 11.46 | 8.58 |
 | Redraw, present deck | at most 12 | 9.55 | 11.87 | 11.12 | 8.53 |
 | Redraw with 8 um fingers, present deck | at most 12 | 9.87 | 11.85 | 11.44 | 8.52 |
+| Present cell, 10 uA into ibias (CI run of commit 231173c) | at most 12 | 8.93 | 10.64 | 10.04 | 7.21 |
 
 Runs: `signoff run signoff/int1.toml -j 3` (earlier deck) and `signoff sim signoff/elkwave.toml int1_settle --corner C --samples 0` (present deck, whose operating point converges directly, see Integrator 1), extracted with Magic, capacitance only; the last row is `signoff run signoff/int1.toml -j 3` on commit 7f16df0, whose figures the clean-clone CI runs of commits 7f16df0 and b62e9b2 repeated in `signoff/elkwave.toml`. The previous layout misses by 7 ps at ss_hot with the present deck, and the redraw keeps 0.13 ns of margin there, 0.15 ns with 8 um fingers. With 8 um fingers the operating point at ff_cold again comes from ngspice's transient fallback (see below).
 
-| Wiring capacitance (fF) | Previous layout | Redraw | Redraw with 8 um fingers |
-|---|---|---|---|
-| gp, gn | 126.4, 133.2 | 156.0, 161.4 | 148.0, 153.3 |
-| x1p, x1n | 138.1, 155.6 | 186.4, 192.2 | 170.7, 177.2 |
-| Folding nodes fp, fn | 81.9, 87.6 | 149.6, 148.7 | 117.8, 119.9 |
-| Load nodes sp, sn | 39.4, 46.8 | 84.1, 79.1 | 68.5, 64.8 |
-| Tail, cmc | 102.4, 58.7 | 148.2, 94.8 | 129.6, 82.9 |
-| gp to x1n, gn to x1p | 5.61, 1.98 | 1.20, 1.78 | 1.20, 1.76 |
-| gp to gn | 11.3 | 10.9 | 11.3 |
-| x1p to x1n | 12.4 | 28.2 | 24.3 |
-| All wiring | 2029 | 2842 | 2413 |
+| Wiring capacitance (fF) | Previous layout | Redraw | Redraw with 8 um fingers | Present cell |
+|---|---|---|---|---|
+| gp, gn | 126.4, 133.2 | 156.0, 161.4 | 148.0, 153.3 | 148.6, 153.8 |
+| x1p, x1n | 138.1, 155.6 | 186.4, 192.2 | 170.7, 177.2 | 171.8, 178.4 |
+| Folding nodes fp, fn | 81.9, 87.6 | 149.6, 148.7 | 117.8, 119.9 | 120.8, 122.8 |
+| Load nodes sp, sn | 39.4, 46.8 | 84.1, 79.1 | 68.5, 64.8 | 73.7, 68.3 |
+| Tail, cmc | 102.4, 58.7 | 148.2, 94.8 | 129.6, 82.9 | 133.3, 84.0 |
+| gp to x1n, gn to x1p | 5.61, 1.98 | 1.20, 1.78 | 1.20, 1.76 | 1.20, 1.76 |
+| gp to gn | 11.3 | 10.9 | 11.3 | 11.3 |
+| x1p to x1n | 12.4 | 28.2 | 24.3 | 24.8 |
+| All wiring | 2029 | 2842 | 2413 | 2496 |
 
-The columns are from `tclsh scripts/paired_nets.tcl` on the netlists that signoff extracted, in the CI run of commit b29eb16 and in the runs above. The cross terms between a virtual ground and the other side's output, which feed the input straight from the output, fell to a third on the p side, and the two sides now match within 6 fF. The straps and the wider rows add wiring on every node, and the outputs couple more to each other (28.2 against 12.4 fF, a differential load beside CI1), which the settling at ss_hot absorbs.
+The columns are from `tclsh scripts/paired_nets.tcl` on the netlists that signoff extracted, in the CI run of commit b29eb16, in the runs above and in the CI run of commit 231173c (Magic's netlist before the fingers are merged, which keeps every capacitor). The cross terms between a virtual ground and the other side's output, which feed the input straight from the output, fell to a third on the p side, and the two sides now match within 6 fF. The straps and the wider rows add wiring on every node, and the outputs couple more to each other (28.2 against 12.4 fF, a differential load beside CI1), which the settling at ss_hot absorbs.
 
 ### Fingers of 8 um
 
@@ -452,7 +453,7 @@ Runs: `signoff sim signoff/elkwave.toml loop --corner tt --samples 0` under `/us
 
 ### Failure: clocked common mode lower with 8 um fingers
 
-With 8 um fingers OTA1's clocked output common mode, integrating and holding, sits -29.9 and -53.4 mV from vcmo at tt, -44.7 and -63.4 at ss_hot, -31.6 and -47.3 at ss_cold and -17.6 and -45.3 at ff_cold, about 20 mV lower than in the first redraw (-8.4 and -29.0 at tt), and the DC gain is 54.28, 51.50, 54.99 and 56.86 dB against 54.38, 51.91, 55.14 and 57.00 (int1_loop_gain in the first CI run of commit 7f16df0 and the CI run of commit c4c946b). In the currents deck the sinks carry 1.4 uA more and the CMFB pair as much less, so the CM loop holds cmc lower. Trimming the sinks to 130.9 um (150.5 uA, CMFB pair 14.6 uA) won back only 11 mV (-18.7 and -41.4 mV at tt, -32.8 and -50.9 at ss_hot), sped settling at tt and ss_cold (9.76 and 11.30 ns) but slowed it at ss_hot to 12.03 ns, over the 12 ns row (`signoff sim` of int1_loop_gain and int1_settle on a copy of commit b62e9b2 with the trim). The sinks stay at 132 um, and the offset stays in the pending list as int1_cmfb_offset; the rest of it, and why a lower common mode settles faster at ss_hot, were not traced.
+With 8 um fingers OTA1's clocked output common mode, integrating and holding, sits -29.9 and -53.4 mV from vcmo at tt, -44.7 and -63.4 at ss_hot, -31.6 and -47.3 at ss_cold and -17.6 and -45.3 at ff_cold, about 20 mV lower than in the first redraw (-8.4 and -29.0 at tt), and the DC gain is 54.28, 51.50, 54.99 and 56.86 dB against 54.38, 51.91, 55.14 and 57.00 (int1_loop_gain in the first CI run of commit 7f16df0 and the CI run of commit c4c946b). In the currents deck the sinks carry 1.4 uA more and the CMFB pair as much less, so the CM loop holds cmc lower. Trimming the sinks to 130.9 um (150.5 uA, CMFB pair 14.6 uA) won back only 11 mV (-18.7 and -41.4 mV at tt, -32.8 and -50.9 at ss_hot), sped settling at tt and ss_cold (9.76 and 11.30 ns) but slowed it at ss_hot to 12.03 ns, over the 12 ns row (`signoff sim` of int1_loop_gain and int1_settle on a copy of commit b62e9b2 with the trim). The sinks stay at 132 um, and the offset stays in the pending list as int1_cmfb_offset; the rest of it, and why a lower common mode settles faster at ss_hot, were not traced. The present cell, whose sinks leave the CMFB pair about 18 uA (Integrator 1, Failure: settling at ss_hot rested on the benches' bias), holds it within 20 mV at every corner, -19.9 mV at worst (ss_hot, holding), in the CI run of commit 231173c, so int1_cmfb_offset left the pending list.
 
 ### Failure: the noise deck's operating point with 8 um fingers
 
@@ -563,18 +564,18 @@ The whole modulator on transistors with integrator 1 extracted from its layout a
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Ones of 256 | | 192 | 192 | 192 | 193 |
-| Ones density | 0.73 to 0.77 | 0.750 | 0.750 | 0.750 | 0.754 |
-| Supply power (mW) | at most 1.5 at tt | 0.894 | 0.718 | 0.654 | 1.098 |
-| Latest dout edge after clk (ns) | at most 10 | 2.329 | 3.432 | 3.648 | 1.508 |
-| Earliest dout edge after clk (ns) | at least 1 | 2.021 | 3.091 | 3.140 | 1.363 |
-| OTA1 input common mode at the first decision (mV) | | 357.8 | 218.3 | 235.3 | 483.4 |
-| OTA1 input common mode over the run, spikes included, previous CI run (mV) | | 267 to 443 | 144 to 317 | 140 to 311 | 383 to 584 |
-| Wall time, with eight to eleven simulations on eight cores (min) | | 30 | 28 | 28 | 29 |
+| Ones of 256 | | 192 | 192 | 192 | 192 |
+| Ones density | 0.73 to 0.77 | 0.750 | 0.750 | 0.750 | 0.750 |
+| Supply power (mW) | at most 1.5 at tt | 0.898 | 0.728 | 0.678 | 1.093 |
+| Latest dout edge after clk (ns) | at most 10 | 2.229 | 3.434 | 3.708 | 1.472 |
+| Earliest dout edge after clk (ns) | at least 1 | 2.000 | 3.056 | 3.089 | 1.392 |
+| OTA1 input common mode at the first decision (mV) | | 363.6 | 253.8 | 236.8 | 490.4 |
+| OTA1 input common mode over the run, spikes included (mV) | | 251 to 459 | 145 to 331 | 118 to 314 | 375 to 602 |
+| Wall time, with eight to ten simulations on eight cores (min) | | 26 | 27 | 28 | 28 |
 
-Run: the CI run of commit e7b93d2 (see CI run), extracted int1, with the supply straps in the top cell. The five mismatch samples at tt gave 193 ones once and 192 four times (0.754 and 0.750), and 0.858 to 0.944 mW. The same deck on the schematic gave 192 ones at every corner and 0.880 mW at tt, in about 7 minutes a run (`signoff sim signoff/elkwave.toml loop --corner CORNER --samples 0` before int1 took its layout key). The input common-mode range is from the previous CI run, before the straps. signoff's values.csv marks these rows "schematic", but each run's cells.spice holds int1 as extracted by Magic and the other blocks as schematics, and its report says so.
+Run: the CI run of commit 231173c (see CI run), int1 extracted with its fingers merged, 10 uA into ibias, under gear. The five mismatch samples at tt gave 192 ones once and 193 four times (0.750 and 0.754), and 0.841 to 0.934 mW. On the schematic an earlier deck gave 192 ones at every corner and 0.880 mW at tt, in about 7 minutes a run (`signoff sim signoff/elkwave.toml loop --corner CORNER --samples 0` before int1 took its layout key). signoff's values.csv marks these rows "schematic", but each run's cells.spice holds int1 as extracted by Magic and the other blocks as schematics, and its report says so.
 
-The loop bench's `minutes` is 45, about 2.8 times its slowest run in the table of CI time (15.8 minutes at tt). With int1 extracted the loop takes about three times as long as on the schematic, which is over the 15-minute aim of the design review's CPU budget (R11), so CI runs past its 30-minute aim (pending as ci_time). OTA1's input common mode over the run reaches 122 to 145 mV under vcmi at its low end, from the charge of the virtual-ground switches, and no row bounds it yet (R19, pending as int1_input_cm_bound).
+The loop bench's `minutes` is 60, over twice its slowest run in the table above. With int1 extracted the loop takes about three times as long as on the schematic, which is over the 15-minute aim of the design review's CPU budget (R11), so CI runs past its 30-minute aim (pending as ci_time). OTA1's input common mode over the run reaches about 120 to 145 mV under vcmi at its low end, from the charge of the virtual-ground switches, and no row bounds it yet (R19, pending as int1_input_cm_bound).
 
 We checked the count once against the waveform. The tt run without the shunt (below), with the first comparator, also wrote dout out at every time point, and a short Tcl script outside the project read it at the same 256 instants with linear interpolation. It counted 191 ones, as the bench printed for that run.
 
@@ -584,18 +585,22 @@ The loop deck reads each block's supply current in its strap of the top cell, av
 
 | Block, current (uA) | Budget at tt | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| int1 (OTA1, its local bias and CMFB) | 400 | 357.0 | 320.6 | 286.8 | 396.4 |
-| int2 (OTA2) | 150 | 181.6 | 163.7 | 144.2 | 200.4 |
-| Comparator | 20 | 3.1 | 2.7 | 2.5 | 3.5 |
-| Clock generator and switch drivers | 120 | 150.3 | 131.8 | 130.5 | 174.2 |
-| Bias generator and vcmo divider | 80 | 53.0 | 46.7 | 42.4 | 60.3 |
-| Supply power (mW), row 1.5 at tt | 0.92 | 0.907 | 0.730 | 0.666 | 1.117 |
+| int1 (OTA1, its local bias and CMFB) | 400 | 370.2 | 336.2 | 308.3 | 406.7 |
+| int2 (OTA2) | 150 | 169.7 | 154.7 | 139.7 | 185.2 |
+| Comparator | 20 | 3.1 | 2.7 | 2.6 | 3.5 |
+| Clock generator and switch drivers | 120 | 144.9 | 125.9 | 126.0 | 166.3 |
+| Bias generator and vcmo divider | 80 | 50.1 | 44.5 | 41.3 | 56.6 |
+| Supply power (mW), row 1.5 at tt | 0.92 | 0.898 | 0.728 | 0.678 | 1.093 |
 
-Runs: the loop bench in the CI run of commit c4c946b, the redrawn int1 extracted, the other blocks schematic. The blocks and the 10 uA ibias add up to the supply current within 0.1 %. OTA2 and the clock generator stay over their budgets (budget_power in the pending list). With the previous drawing (CI run of commit b29eb16) the clock generator drew 142.0 uA at tt; the redraw adds about 8 uA there, most likely through the wiring of the phase lines inside int1, which was not checked.
+Runs: the loop bench in the CI run of commit 231173c, int1 extracted, the other blocks schematic, 10 uA into ibias (the earlier runs fed ibias through 1 MOhm, 10.74 uA at ss_hot, and OTA2 and the clock generator then drew 181.6 and 150.3 uA at tt). The blocks and the 10 uA ibias add up to the supply current within 0.1 %. OTA2 and the clock generator stay over their budgets (budget_power in the pending list). With the previous drawing (CI run of commit b29eb16) the clock generator drew 142.0 uA at tt; the redraw adds about 8 uA there, most likely through the wiring of the phase lines inside int1, which was not checked.
 
 ### Failure: timestep too small at clk with the redrawn int1
 
 In the first clean-clone CI run with the redrawn int1 (commit a2c1003), the loop at ff_cold stopped at 177 ns, on the falling clock edge after reset, with "timestep too small" at node clk, so it printed no figure. With 20 fF of wire on the clock pin (commit 51b6dd0) ff_cold ran, but the second tt mismatch sample stopped the same way at 161 ns in the next CI run, and gear integration with the wire stopped ff_cold at 161 ns. Copies of the deck run to 260 ns at ff_cold passed with 1 GOhm shunts in place of 1 TOhm, with a smaller gmin or with a 0.1 ns step bound, and failed with trap and no wire or with gear. The deck now keeps trap and the wire and shunts every node with 1 GOhm, and all nine runs (four corners, the nominal tt and its five samples) passed the first 300 ns, where every failure had come. A shunt leaks about 0.4 nA from a virtual ground, about 10^-4 of the charge Cs1 moves in a cycle.
+
+### Failure: trap rang at the clock and reset pins
+
+In the clean-clone CI run of commit 28ed351, the first with int1's fingers merged (CI time), the loop's first tt mismatch sample stopped at 192.8 ns, on the second rising clk edge after reset, with "timestep too small" at clk, and the model's block deck at ss_cold stopped at 347.8 ns at rst. The loop deck's waveform showed why: before the edge v(clk) alternated between +0.7 and -0.7 uV from one step to the next. The 50 Ohm source and the pin's 20 fF and gate make a 1 ps pole, and trap, which does not damp a mode much faster than its step, carried it undamped, so the step control at the next edge failed. Any change of netlist or option moved the stop: on copies of the nine loop runs stopped at 300 ns, gmin of 1e-13 passed the failing sample but stopped the fourth, itl4 of 100 left the first, and xmu of 0.3 stopped ff_cold and the fifth sample, while gear passed all nine. The block deck under gear ran at all four corners in about the same time as under trap (253 to 275 s). Both decks now integrate with gear. The 1 GOhm shunts (above) had moved the stop off the runs of that time rather than removed its cause.
 
 ### Failure: the loop deck ran out of time
 
@@ -629,13 +634,13 @@ The supply ramps from 0 to its corner value in 1 us with the clock running and r
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Settling after the ramp, int1 extracted (us) | at most 2 | 0.248 | 0.154 | 0.404 | 0.498 |
-| int1 supply current at the end (uA) | | 358.9 | 322.6 | 286.0 | 397.8 |
-| int2 supply current at the end (uA) | | 182.2 | 164.3 | 142.4 | 200.8 |
+| Settling after the ramp, int1 extracted (us) | at most 2 | 0.435 | 0.154 | 0.654 | 0.623 |
+| int1 supply current at the end (uA) | | 371.7 | 336.7 | 310.7 | 409.4 |
+| int2 supply current at the end (uA) | | 169.8 | 154.2 | 139.9 | 186.2 |
 | Settling after the ramp, schematic, OTA1's tail and the reference only (us) | at most 2 | 0.279 | 0.248 | 0.654 | 0.373 |
 | Settling after the ramp, first cut (us) | at most 2 | 0.28 | 3.84 | 1.69 | 0.12 |
 
-Runs: `signoff sim signoff/elkwave.toml startup --corner CORNER --samples 0` on the final tree, int1 extracted, about 15 minutes a corner on the machine of that CI run (10 to 11 minutes of CPU on the machine of the CI time table, under KLU). The schematic row is from the previous deck, which read OTA1's tail, OTA2's tail and the reference by device, before int1 took its layout key. The first-cut row is from an earlier CI run. The crossings gave 0.22 to 0.40 us with the previous deck (see Crossings).
+Runs: the extracted rows from the CI run of commit 231173c, int1 extracted with its fingers merged, 10 uA into ibias, about 13 minutes of CPU a corner (`signoff sim signoff/elkwave.toml startup --corner tt --samples 0`, 785 s). The schematic row is from the previous deck, which read OTA1's tail, OTA2's tail and the reference by device, before int1 took its layout key. The first-cut row is from an earlier CI run. The crossings gave 0.22 to 0.40 us with the previous deck (see Crossings).
 
 ### Failure: the deck can't read OTA1's tail in the extracted int1
 
@@ -877,6 +882,21 @@ Runs: `signoff sim CONFIG BENCH --corner CORNER --samples 0`, each under `/usr/b
 - The model's ideal-block sweep has no corner, so it runs at tt only. The ss_hot run gave 55.137 dB of SNDR, 76.014 dB of SFDR, 56.568 dB of peak SNDR and 62.523 dB of dynamic range, the same as the CI run of commit b4a46a6.
 - The benches are listed longest first in `signoff/elkwave.toml` (agreement, loop, startup, model), because signoff starts its runs in that order. `make test` runs `signoff/int1.toml` on two more cores beside `signoff/elkwave.toml`, in place of after it.
 
+### Merged fingers
+
+Magic writes every finger of int1 as its own instance, 307 MOS instances, most of them fingers of one device on the same four nets (the tail alone is 68). `make layout` now takes signoff's extraction (`signoff extract signoff/int1.toml int1`) and `scripts/merge_fingers.tcl` folds each set of fingers with the same nets and parameters into one instance with m, drain and source taken either way round with their areas and perimeters: 73 instances, with the edge fingers, whose drain or source area differs, kept apart, and every MIM unit and wiring capacitor as extracted. The kit's MOS subcircuits multiply by m exactly (mult), which a four-finger deck confirmed to the last digit of the drain current, and each finger's threshold mismatch scales with 1/sqrt(m w l), so a mismatch sample draws the same spread of threshold for the merged device; the width and length shifts (4 nm) are drawn once for the merged device in place of once a finger. `signoff/elkwave.toml` simulates the merged netlist through its `extracted` key, which signoff matches against the schematic, and `signoff/int1.toml` keeps Magic's netlist as it is, so its settling runs cross-check the merge.
+
+| Run at tt | Finger by finger | Merged |
+|---|---|---|
+| Loop slice to 2 us, CPU (s) | 361 | 232 |
+| Its 57 decisions, power over the slice (mW) | the same sequence, 0.905 | the same sequence, 0.902 |
+| int1_settle (ns) | 8.9265 (`signoff/int1.toml`) | 8.9266 |
+| Loop, int1_loop_gain, model, start-up, agreement, whole runs, CPU (s) | | 1,176, 1,109, 1,010, 785, 1,634 |
+
+Runs: the loop slice is a copy of the loop deck stopped at 2 us, run once with the cells.spice of a loop run at tt of commit d434545 and once with int1 replaced there by the merged netlist, side by side with nothing else on the machine; the whole runs are `signoff sim signoff/elkwave.toml BENCH --corner tt --samples 0` on commit 28ed351, seven at a time. The averaged supply currents over the slice differ by 0.3 %, from the different time steps over the switching spikes.
+
+In CI on the same machine a loop run took 26 to 28 minutes of wall time merged (and under gear, Whole loop) against 35 to 37 finger by finger, int1_loop_gain 14 to 16 against 32 and start-up 11 against over 28, and the whole run 91 minutes (CI run of commit 231173c) against about 150 estimated.
+
 ### Failure: a 0.2 ns step read the settling early
 
 With the 10 ps bound replaced by 0.2 ns alone, int1_settle read 9.419 ns at tt against 9.536 ns. Both runs wrote the error waveform out. With 0.2 ns steps the tail of the step decayed 80 to 100 uV off the 10 ps waveform, a third of the 0.33 mV tolerance, so the last crossing came 0.12 ns early. The bound is needed where settling is measured, and the breakpoint grid gives it there alone.
@@ -910,3 +930,7 @@ Clean-clone runs with the redrawn int1 and the decks with direct operating point
 - Commit 7f16df0, int1 with 8 um fingers (Integrator 1 layout). Each loop run took 17.5 to 18 minutes of wall time with eight runs on the machine, so the ninth, tt sample 5, started 18 minutes in. int1_loop_gain took 13.4 to 14.5 minutes a corner, int1_settle 3.4 to 3.8 and start-up under 15. The model bench's noise copy found no operating point at ff_cold and took 20 minutes at tt (Integrator 1 layout, Failure: the noise deck's operating point with 8 um fingers), so the run was stopped after 64 minutes, with the agreement runs on their noise copies.
 - Commit b62e9b2, with the noise deck's fallback under gear. `bash .ci/run` on a clean clone, 8 cores, empty HOME, no other job on the machine, exited 0 after 76 minutes of wall time (4,573 s). `signoff/elkwave.toml` ended in SIGNOFF OPEN: its spec check took 67 minutes (4,014 s) and failed only the pending rows int1_dc_gain, input_noise, sndr (an error, as before) and agreement_x2_difference; the faults check took 8 minutes (505 s) and caught the comparator and decimator faults, and the bias fault stopped the model bench on an unphysical fit at every corner (pending). `signoff/int1.toml` ended in SIGNOFF PASS. Each loop run took 17.5 to 18 minutes, tt sample 5 started 18 minutes in, int1_loop_gain took 15 to 16 minutes a corner, start-up 11 to 12, the model bench 6 to 10 and the agreement bench 21 to 23 minutes, starting 42 to 44 minutes in, so for the last 25 minutes of the spec check at most four runs were left. The test scripts passed (spectrum 29, plots 14, blocks 19). Every figure of the datasheet that names this run comes from it.
 - Commit 4e69555, after only documents and the pending list had changed, under the same conditions: exit 0 after 64 minutes (3,843 s), with a spec check of 57 minutes (3,408 s) and a faults check of 7 (393 s), the same verdicts and the same failing rows.
+- Commit f595bb9, with 10 uA into ibias and the first settling repair, on a machine about twice as slow as the one of the runs above (a loop run took 35 to 37 minutes of wall time, int1_loop_gain 32 and start-up over 28). The start-up bench at ss_hot read 3.75 us (Integrator 1, Failure: settling at ss_hot rested on the benches' bias), and the run was stopped after 96 minutes.
+- Commit d434545, the present cell with int1 extracted finger by finger. Its run of record did not finish within CI's 120 minutes: the part of its output that could be read ends after the whole circuit's last checks, before its verdict. From its runs' times on this machine (loop 35 to 37 minutes) we estimate that tree at about 150 minutes here, which led to the merged fingers (CI time).
+- Commit 28ed351, the fingers merged. The loop's first tt mismatch sample and the model's block deck at ss_cold stopped on a timestep too small (Whole loop, Failure: trap rang at the clock and reset pins), so the configuration could not pass, and the run was stopped after about 70 minutes, with every other loop, loop-gain, settling, noise and start-up run done and within its rows or failing only pending ones.
+- Commit 231173c, the loop and block decks under gear. `bash .ci/run` on a clean clone, 8 cores, empty HOME, no other job on the machine (the slower one), exited 0 after 91 minutes of wall time (5,474 s) and 570 minutes of CPU. `signoff/elkwave.toml` ended in SIGNOFF OPEN: its spec check took 81 minutes (4,851 s) and failed only the pending rows int1_dc_gain, input_noise, sndr (an error, as before) and agreement_x2_difference; its faults check took 9 minutes (554 s), caught the comparator and decimator faults, and the bias fault stopped the model bench on an unphysical fit (int1's charge-transfer gain 10.44 at tt; pending). `signoff/int1.toml` ended in SIGNOFF PASS (DRC 499 s, its settling runs on Magic's netlist finger by finger 1,006 s, with the same figures as the merged netlist). Each loop run took 26 to 28 minutes of wall time with eight to ten simulations on the machine, tt sample 5 started 26 minutes in, and the agreement runs started 52 to 55 minutes in and took about 30 minutes each. The test scripts passed (spectrum 29, plots 14, blocks 19). Every figure of the README and the datasheet that names this run comes from it.
