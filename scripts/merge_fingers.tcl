@@ -37,6 +37,7 @@ set order {}
 array set count {}
 array set first {}
 set fingers 0
+set devices 0
 set in_subckt 0
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
@@ -52,6 +53,7 @@ foreach line $lines {
             lassign $first($key) name terminals params
             set m $count($key)
             lappend out_lines "$name [join $terminals] [join $params] m=$m"
+            incr devices
         }
         set order {}
         array unset count
@@ -115,10 +117,4 @@ foreach line $out_lines {
 }
 close $out
 
-set devices 0
-foreach line $out_lines {
-    if {[regexp {\sm=(\d+)$} $line -> m]} {
-        incr devices
-    }
-}
 puts "merge_fingers: $fingers MOS fingers into $devices instances, $target"
