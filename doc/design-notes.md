@@ -897,6 +897,10 @@ Runs: the loop slice is a copy of the loop deck stopped at 2 us, run once with t
 
 In CI on the same machine a loop run took 26 to 28 minutes of wall time merged (and under gear, Whole loop) against 35 to 37 finger by finger, int1_loop_gain 14 to 16 against 32 and start-up 11 against over 28, and the whole run 91 minutes (CI run of commit 231173c) against about 150 estimated.
 
+### Failure: the planted layout fault stopped its own build
+
+With the merged netlist in `make layout`, the planted layout fault of `signoff/int1.toml` (CI1 of the p side copied into the n side's group) made `make layout` fail at `signoff extract`, which refuses a layout that does not match its schematic, so the fault's build, not its LVS check, would have stopped. The fault now builds `make build/layout/int1.gds` alone, and its LVS check caught it in the CI run of commit 231173c.
+
 ### Failure: a 0.2 ns step read the settling early
 
 With the 10 ps bound replaced by 0.2 ns alone, int1_settle read 9.419 ns at tt against 9.536 ns. Both runs wrote the error waveform out. With 0.2 ns steps the tail of the step decayed 80 to 100 uV off the 10 ps waveform, a third of the 0.33 mV tolerance, so the last crossing came 0.12 ns early. The bound is needed where settling is measured, and the breakpoint grid gives it there alone.
