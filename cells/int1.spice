@@ -14,7 +14,7 @@ xinn fn gn tail tail sg13_lv_pmos w=128u l=0.5u ng=16
 * The sinks and loads are long for flicker noise and output resistance, so they can't mirror the
 * 0.5 um units of bias_gen. Each gets a diode of its own length fed by one unit.
 xbnf vbl vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
-xbnd vbl vbl vss vss sg13_lv_nmos w=12u l=4u ng=2
+xbnd vbl vbl vss vss sg13_lv_nmos w=12u l=3u ng=2
 xbpf vpl vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 xbpd vpl vpl vdd vdd sg13_lv_pmos w=24u l=2u ng=4
 
@@ -22,15 +22,10 @@ xbpd vpl vpl vdd vdd sg13_lv_pmos w=24u l=2u ng=4
 * The sinks take half the tail and the load less the CMFB pair's current with cmc at vbn, so the
 * clocked output common mode sits near vcmo. Far from it, one side's cascode loses its headroom
 * at ss_hot and the common mode at the end of phase 2 moves with each step.
-* The sinks' conductance is most of the folding node's, and it follows their gm through DIBL
-* more than their Vds margin, so they are long rather than wide: 4 um gives about 1 dB more OTA
-* gain than 3 um, with the same drain area at the folding node.
-xskp fp vbl vss vss sg13_lv_nmos w=144u l=4u ng=24            ; about 155 uA, 6 um fingers as xbnd
-xskn fn vbl vss vss sg13_lv_nmos w=144u l=4u ng=24
-* The pair's width centres the clocked output common mode on vcmo over the corners: within 20 mV
-* at every corner with the 4 um sinks.
-xscp fp cmc vss vss sg13_lv_nmos w=11.5u l=2u ng=2            ; about 17 uA with cmc at vbn
-xscn fn cmc vss vss sg13_lv_nmos w=11.5u l=2u ng=2
+xskp fp vbl vss vss sg13_lv_nmos w=144u l=3u ng=24            ; about 155 uA, 6 um fingers as xbnd
+xskn fn vbl vss vss sg13_lv_nmos w=144u l=3u ng=24
+xscp fp cmc vss vss sg13_lv_nmos w=12u l=2u ng=2              ; about 18 uA with cmc at vbn
+xscn fn cmc vss vss sg13_lv_nmos w=12u l=2u ng=2
 
 * CASCODES AND LOADS
 xncp outp vbnc fp vss sg13_lv_nmos w=96u l=1u ng=12            ; 1 um, since 2 um put a slow pole at the fold

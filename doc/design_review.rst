@@ -227,3 +227,8 @@ This review read the drawn integrator, the model, the measurement and the decima
      - blocks int1_settling
      - 10 MOhm source resistance. OTA1's tail, loads and sinks carry more current.
      - Done: ``int1_settle`` at every corner, ``top_settle`` (design notes).
+   * - R38
+     - The settling repair cost OTA1 0.45 dB: 54.61 dB at ss_cold, where it had met 55.
+     - blocks int1_dc_gain
+     - Longer sinks.
+     - Pending: 4 um sinks met the gain but worsened agreement_x2_difference and top-level settling; two attempts recorded (design notes).

@@ -385,6 +385,27 @@ For the present cell (`signoff sim` of each bench on the same copy, before the C
 
 The top level measures the three steps from zero of the sequence 0, 1/3, 0, -1/3, 0, 1/3 V that a forced decision and an input moved between +0.5 and -0.5 V give, with reset released 1 us after a 0.1 us supply ramp, the clock and reset through the kit's sg13g2_buf_4 and sg13g2_buf_1, and every block on its own netlist. With the present cell the steps took 9.76, 11.35 and 9.39 ns, so the top level adds 0.7 ns to the bench's figure. With cut 10 the top level added 1.0 ns, and there vcmi sat about 70 mV low at the end of phase 1 and recovered through phase 2, and x1's common mode still rose by about 12 mV over the last 6 ns of phase 2 while x1 crept the last 1 to 2 mV to its final value. The bench holds int2's virtual grounds and outputs ideal (bench_ideal_next_stage in the pending list) and does not show this. Where the creep comes from was not traced.
 
+### Failure: DC gain at ss_cold lost with the settling repair
+
+With 10 uA into ibias the cell before the settling repair gave 55.06 dB at ss_cold, and cut 11, the present cell, gives 54.61 dB there (CI run of commit 231173c), with 54.10, 51.69 and 56.58 dB at tt, ss_hot and ff_cold. Its folding branches carry about 70 uA in place of 60 uA. At ss_cold, with the bench's DC closure, the folding node sees 65.0 uS from the sink, 14.3 uS from the input device and 11.2 uS from the CMFB device, and the NMOS cascode has gm/gds of 26.7, so the NMOS half gives about 0.3 MOhm against about 5 MOhm on the PMOS side. The 3 um sink sits 86 mV above its Vdsat, yet its gds is 0.032 of its gm, which DIBL sets more than the Vds margin, so wider sinks at the same current raise both. Two attempts failed, and the cell stays at cut 11.
+
+| Cut | Change from cut 11 | DC gain, tt, ss_hot, ss_cold, ff_cold (dB) | Clocked CM, integrating and holding (mV) | int1_settle at ss_hot (ns) |
+|---|---|---|---|---|
+| A | sinks 192u/3u, diode 16u/3u | ss_hot 51.08, ss_cold 54.11 | ss_cold -10.3, -23.9 | 10.81 |
+| B | sinks and diode 4 um long | 55.10, 52.67, 55.49, 57.57 | ss_cold -10.2, -24.4 | 10.61 |
+| C | B, CMFB pair 11u/2u | ss_cold 55.59, ff_cold 57.66 | ff_cold +23.0, -2.3 | |
+| D | B, CMFB pair 10u/2u | ss_cold 55.70, ff_cold 57.76 | ff_cold +33.4, +9.0 | |
+| E | B, CMFB pair 11.5u/2u | 55.15, 52.71, 55.54, 57.61 | tt +14.5, -5.8; ss_hot +8.0, -7.0; ss_cold -4.9, -18.5; ff_cold +18.3, -7.5 | 10.71 |
+
+Runs: `signoff sim signoff/elkwave.toml int1_loop_gain --corner C --samples 0` and the same for int1_settle, on copies of the tree with each cut and its layout drawn by `make layout`, int1 extracted in the clocked copies, 10 uA into ibias; E's figures were repeated by the CI run of commit c5ceba8 below.
+
+- Attempt 1 (A): a wider sink lowers its Vdsat but raises its gds with its gm, so A lost 0.5 dB.
+- Attempt 2 (B to E): longer sinks at the same width keep the drain area at the folding node and lower the gds to gm ratio, so B gained about 1 dB at every corner. They also lose less current to DIBL than their diode, so the sinks took more current and the holding-phase common mode at ss_cold fell outside the 20 mV that cut 11 holds. A narrower CMFB pair raises the common mode at every corner, by about 10 mV a micrometre, and E keeps every corner within 20 mV. The sink row is longer, so E's layout is 456.9 x 228.6 um (104,443 um2), with 133.8 and 135.6 fF of wiring on the folding nodes against 120.8 and 122.8 fF.
+- E failed on two counts. The clean-clone CI run of commit c5ceba8 (E), stopped after its spec check, gave a held x2 difference between model and transistors of 2.93, 9.89, 8.57 and 5.53 % (tt, ss_hot, ss_cold, ff_cold; first differing decision at cycles 14, 26, 26 and 30), against 7.98 % at worst for cut 11, more than a tenth worse on the listed miss agreement_x2_difference. And the whole modulator with the comparator's decision forced (`make top-settle`, ss_hot) took 10.60, 11.79 and 10.36 ns for its three steps against 9.76, 11.35 and 9.39 ns with cut 11, so its margin fell from 0.65 to 0.21 ns, while int1_settle, whose step follows ten quiet reset cycles, moved by 0.07 ns. B took 10.64, 11.77 and 10.42 ns, so the longer sinks cost it, not the CMFB pair. A copy of E with the sinks' diode and its feed doubled (24u/4u on two units), which halves the time constant of the sinks' gate node, took 11.80 ns, so that node is not the cause; the cause was not traced further.
+- The same CI run gave for E: input noise 71.75, 67.07, 67.07 and 77.83 uV (70.1, 66.8, 66.8 and 75.6 with cut 11), SNDR 54.79, 55.20, 54.72 and 55.06 dB, int1_settle 8.98, 10.71, 10.10 and 7.25 ns, start-up 0.248, 0.342, 0.654 and 0.623 us, and loop power 0.902, 0.731, 0.682 and 1.099 mW, with 192 ones at every corner.
+
+Screens before the cuts, in a copy of int1_loop_gain's deck at ss_cold with only int1_ota's sizes edited (its clocked copy left as extracted) and each OTA1 device's gm, gds and Id printed after the DC closure: NMOS cascodes 116u/1.2u gave 55.07 dB, a CMFB pair 3 um long 54.82, an input pair 0.6 um long 54.27 and sinks 5 um long 56.18, against 54.61 dB. Top-level runs: `signoff sim sweeps/top_settle.toml top_settle --corner ss_hot --samples 0` on commit c5ceba8, on its parent and on copies with B and with the doubled diode.
+
 ## Integrator 1 layout
 
 `layout/int1.py` draws int1 with the kit's KLayout device cells (library SG13_dev), one PCell a finger. It reads and flattens `cells/int1.spice` when it runs and draws every device at the netlist's w, l and ng, so a size change reaches the layout, and it stops with an error that names any device of its plan missing from the netlist, or any netlist MOS it does not place. `make layout` first runs `scripts/ota1_currents.tcl`, which simulates the schematic at tt with int1 clocked and held in reset and writes each OTA1 device's current, then writes `build/layout/int1.gds`, which is never committed. `$PYTHON_EXE layout/render.py build/layout/int1.gds doc/int1_layout.png 480` renders the picture.
@@ -938,3 +959,5 @@ Clean-clone runs with the redrawn int1 and the decks with direct operating point
 - Commit d434545, the present cell with int1 extracted finger by finger. Its run of record did not finish within CI's 120 minutes: the part of its output that could be read ends after the whole circuit's last checks, before its verdict. From its runs' times on this machine (loop 35 to 37 minutes) we estimate that tree at about 150 minutes here, which led to the merged fingers (CI time).
 - Commit 28ed351, the fingers merged. The loop's first tt mismatch sample and the model's block deck at ss_cold stopped on a timestep too small (Whole loop, Failure: trap rang at the clock and reset pins), so the configuration could not pass, and the run was stopped after about 70 minutes, with every other loop, loop-gain, settling, noise and start-up run done and within its rows or failing only pending ones.
 - Commit 231173c, the loop and block decks under gear. `bash .ci/run` on a clean clone, 8 cores, empty HOME, no other job on the machine (the slower one), exited 0 after 91 minutes of wall time (5,474 s) and 570 minutes of CPU. `signoff/elkwave.toml` ended in SIGNOFF OPEN: its spec check took 81 minutes (4,851 s) and failed only the pending rows int1_dc_gain, input_noise, sndr (an error, as before) and agreement_x2_difference; its faults check took 9 minutes (554 s), caught the comparator and decimator faults, and the bias fault stopped the model bench on an unphysical fit (int1's charge-transfer gain 10.44 at tt; pending). `signoff/int1.toml` ended in SIGNOFF PASS (DRC 499 s, its settling runs on Magic's netlist finger by finger 1,006 s, with the same figures as the merged netlist). Each loop run took 26 to 28 minutes of wall time with eight to ten simulations on the machine, tt sample 5 started 26 minutes in, and the agreement runs started 52 to 55 minutes in and took about 30 minutes each. The test scripts passed (spectrum 29, plots 14, blocks 19). Every figure of the README and the datasheet that names this run comes from it.
+- Commit 129f49c, after only documents, the pending list and merge_fingers' count had changed: its landing's CI run passed in 6,916 s (115 minutes), on the landing's own machine.
+- Commit c5ceba8, int1 with 4 um sinks and an 11.5 um CMFB pair (Integrator 1, Failure: DC gain at ss_cold lost with the settling repair), with up to three other simulations beside it. Its spec check ended after 69 minutes, with each loop run taking 17 to 18 minutes of wall time, and every figure within its row or failing only pending rows, but the run was stopped before its faults check, because the held x2 difference had worsened to 9.89 % at ss_hot, and the cell was reverted.
