@@ -231,4 +231,4 @@ This review read the drawn integrator, the model, the measurement and the decima
      - The settling repair cost OTA1 0.45 dB: 54.61 dB at ss_cold, where it had met 55.
      - blocks int1_dc_gain
      - Longer sinks.
-     - Pending: 4 um sinks met the gain but worsened agreement_x2_difference and top-level settling; two attempts recorded (design notes).
+     - Pending: 4 um sinks met the gain but worsened agreement_x2_difference and top-level settling; three attempts recorded (design notes).

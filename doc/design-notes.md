@@ -387,7 +387,7 @@ The top level measures the three steps from zero of the sequence 0, 1/3, 0, -1/3
 
 ### Failure: DC gain at ss_cold lost with the settling repair
 
-With 10 uA into ibias the cell before the settling repair gave 55.06 dB at ss_cold, and cut 11, the present cell, gives 54.61 dB there (CI run of commit 231173c), with 54.10, 51.69 and 56.58 dB at tt, ss_hot and ff_cold. Its folding branches carry about 70 uA in place of 60 uA. At ss_cold, with the bench's DC closure, the folding node sees 65.0 uS from the sink, 14.3 uS from the input device and 11.2 uS from the CMFB device, and the NMOS cascode has gm/gds of 26.7, so the NMOS half gives about 0.3 MOhm against about 5 MOhm on the PMOS side. The 3 um sink sits 86 mV above its Vdsat, yet its gds is 0.032 of its gm, which DIBL sets more than the Vds margin, so wider sinks at the same current raise both. Two attempts failed, and the cell stays at cut 11.
+With 10 uA into ibias the cell before the settling repair gave 55.06 dB at ss_cold, and cut 11, the present cell, gives 54.61 dB there (CI run of commit 231173c), with 54.10, 51.69 and 56.58 dB at tt, ss_hot and ff_cold. Its folding branches carry about 70 uA in place of 60 uA. At ss_cold, with the bench's DC closure, the folding node sees 65.0 uS from the sink, 14.3 uS from the input device and 11.2 uS from the CMFB device, and the NMOS cascode has gm/gds of 26.7, so the NMOS half gives about 0.3 MOhm against about 5 MOhm on the PMOS side. The 3 um sink sits 86 mV above its Vdsat, yet its gds is 0.032 of its gm, which DIBL sets more than the Vds margin, so wider sinks at the same current raise both. Three attempts failed, and the cell stays at cut 11.
 
 | Cut | Change from cut 11 | DC gain, tt, ss_hot, ss_cold, ff_cold (dB) | Clocked CM, integrating and holding (mV) | int1_settle at ss_hot (ns) |
 |---|---|---|---|---|
@@ -396,15 +396,17 @@ With 10 uA into ibias the cell before the settling repair gave 55.06 dB at ss_co
 | C | B, CMFB pair 11u/2u | ss_cold 55.59, ff_cold 57.66 | ff_cold +23.0, -2.3 | |
 | D | B, CMFB pair 10u/2u | ss_cold 55.70, ff_cold 57.76 | ff_cold +33.4, +9.0 | |
 | E | B, CMFB pair 11.5u/2u | 55.15, 52.71, 55.54, 57.61 | tt +14.5, -5.8; ss_hot +8.0, -7.0; ss_cold -4.9, -18.5; ff_cold +18.3, -7.5 | 10.71 |
+| F | NMOS cascodes 116u/1.2u, CMFB pair 12u/3u | ss_hot 52.43, ss_cold 55.40 | ss_hot +28.5, +14.8; ss_cold +12.6, +1.2 | 11.69 |
 
 Runs: `signoff sim signoff/elkwave.toml int1_loop_gain --corner C --samples 0` and the same for int1_settle, on copies of the tree with each cut and its layout drawn by `make layout`, int1 extracted in the clocked copies, 10 uA into ibias; E's figures were repeated by the CI run of commit c5ceba8 below.
 
 - Attempt 1 (A): a wider sink lowers its Vdsat but raises its gds with its gm, so A lost 0.5 dB.
 - Attempt 2 (B to E): longer sinks at the same width keep the drain area at the folding node and lower the gds to gm ratio, so B gained about 1 dB at every corner. They also lose less current to DIBL than their diode, so the sinks took more current and the holding-phase common mode at ss_cold fell outside the 20 mV that cut 11 holds. A narrower CMFB pair raises the common mode at every corner, by about 10 mV a micrometre, and E keeps every corner within 20 mV. The sink row is longer, so E's layout is 456.9 x 228.6 um (104,443 um2), with 133.8 and 135.6 fF of wiring on the folding nodes against 120.8 and 122.8 fF.
 - E failed on two counts. The clean-clone CI run of commit c5ceba8 (E), stopped after its spec check, gave a held x2 difference between model and transistors of 2.93, 9.89, 8.57 and 5.53 % (tt, ss_hot, ss_cold, ff_cold; first differing decision at cycles 14, 26, 26 and 30), against 7.98 % at worst for cut 11, more than a tenth worse on the listed miss agreement_x2_difference. And the whole modulator with the comparator's decision forced (`make top-settle`, ss_hot) took 10.60, 11.79 and 10.36 ns for its three steps against 9.76, 11.35 and 9.39 ns with cut 11, so its margin fell from 0.65 to 0.21 ns, while int1_settle, whose step follows ten quiet reset cycles, moved by 0.07 ns. B took 10.64, 11.77 and 10.42 ns, so the longer sinks cost it, not the CMFB pair. A copy of E with the sinks' diode and its feed doubled (24u/4u on two units), which halves the time constant of the sinks' gate node, took 11.80 ns, so that node is not the cause; the cause was not traced further.
+- Attempt 3 (F): longer NMOS cascodes and a longer CMFB pair, each worth about 0.3 to 0.5 dB in the screens below, gave 55.40 dB at ss_cold, but the cascodes' gate capacitance at the folding node slowed int1_settle to 11.69 ns at ss_hot and the whole modulator's steps to 11.31, 12.18 and 11.21 ns, past 12 ns, and the integrating common mode at ss_hot sat 28.5 mV above vcmo. Its agreement run was stopped once the settling had failed.
 - The same CI run gave for E: input noise 71.75, 67.07, 67.07 and 77.83 uV (70.1, 66.8, 66.8 and 75.6 with cut 11), SNDR 54.79, 55.20, 54.72 and 55.06 dB, int1_settle 8.98, 10.71, 10.10 and 7.25 ns, start-up 0.248, 0.342, 0.654 and 0.623 us, and loop power 0.902, 0.731, 0.682 and 1.099 mW, with 192 ones at every corner.
 
-Screens before the cuts, in a copy of int1_loop_gain's deck at ss_cold with only int1_ota's sizes edited (its clocked copy left as extracted) and each OTA1 device's gm, gds and Id printed after the DC closure: NMOS cascodes 116u/1.2u gave 55.07 dB, a CMFB pair 3 um long 54.82, an input pair 0.6 um long 54.27 and sinks 5 um long 56.18, against 54.61 dB. Top-level runs: `signoff sim sweeps/top_settle.toml top_settle --corner ss_hot --samples 0` on commit c5ceba8, on its parent and on copies with B and with the doubled diode.
+Screens before the cuts, in a copy of int1_loop_gain's deck at ss_cold with only int1_ota's sizes edited (its clocked copy left as extracted) and each OTA1 device's gm, gds and Id printed after the DC closure: NMOS cascodes 116u/1.2u gave 55.07 dB, a CMFB pair 3 um long 54.82, an input pair 0.6 um long 54.27 and sinks 5 um long 56.18, against 54.61 dB. Top-level runs: `signoff sim sweeps/top_settle.toml top_settle --corner ss_hot --samples 0` on commit c5ceba8, on its parent and on copies with B, with the doubled diode and with F.
 
 ## Integrator 1 layout
 
