@@ -963,3 +963,4 @@ Clean-clone runs with the redrawn int1 and the decks with direct operating point
 - Commit 231173c, the loop and block decks under gear. `bash .ci/run` on a clean clone, 8 cores, empty HOME, no other job on the machine (the slower one), exited 0 after 91 minutes of wall time (5,474 s) and 570 minutes of CPU. `signoff/elkwave.toml` ended in SIGNOFF OPEN: its spec check took 81 minutes (4,851 s) and failed only the pending rows int1_dc_gain, input_noise, sndr (an error, as before) and agreement_x2_difference; its faults check took 9 minutes (554 s), caught the comparator and decimator faults, and the bias fault stopped the model bench on an unphysical fit (int1's charge-transfer gain 10.44 at tt; pending). `signoff/int1.toml` ended in SIGNOFF PASS (DRC 499 s, its settling runs on Magic's netlist finger by finger 1,006 s, with the same figures as the merged netlist). Each loop run took 26 to 28 minutes of wall time with eight to ten simulations on the machine, tt sample 5 started 26 minutes in, and the agreement runs started 52 to 55 minutes in and took about 30 minutes each. The test scripts passed (spectrum 29, plots 14, blocks 19). Every figure of the README and the datasheet that names this run comes from it.
 - Commit 129f49c, after only documents, the pending list and merge_fingers' count had changed: its landing's CI run passed in 6,916 s (115 minutes), on the landing's own machine.
 - Commit c5ceba8, int1 with 4 um sinks and an 11.5 um CMFB pair (Integrator 1, Failure: DC gain at ss_cold lost with the settling repair), with up to three other simulations beside it. Its spec check ended after 69 minutes, with each loop run taking 17 to 18 minutes of wall time, and every figure within its row or failing only pending rows, but the run was stopped before its faults check, because the held x2 difference had worsened to 9.89 % at ss_hot, and the cell was reverted.
+- Commit 078dcab, the cell of commit 129f49c again after that revert. `bash .ci/run` on a clean clone, 8 cores, empty HOME, with up to three other simulations beside it for its first 30 minutes, exited 0 after 75 minutes of wall time (4,511 s) and 420 minutes of CPU. `signoff/elkwave.toml` ended in SIGNOFF OPEN: its spec check took 66 minutes (3,938 s) and failed only the pending rows int1_dc_gain, input_noise, sndr (an error, as before) and agreement_x2_difference, and its faults check took 9 minutes (514 s), with the bias fault pending as before. `signoff/int1.toml` ended in SIGNOFF PASS. Every figure of the CI run of commit 231173c came out again, and the test scripts passed (spectrum 29, plots 14, blocks 19).
